@@ -1,0 +1,123 @@
+ldo_pgood block testbench
+.include ../../spice/ldo_bias.sp
+.include ../../spice/ldo_pgood.sp
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.param vdd=3.3 vddd=1.2
+.options method=gear reltol=1e-4
+
+* Supplies
+VIN vin 0 {vdd}
+VIN_PGOOD vin_pgood 0 {vdd}
+VDDD vddd 0 {vddd}
+
+* Reference through its source impedance
+VREF vref_source 0 1.0
+RREF vref_source vref 10k
+
+* Bias with the error amplifier's tail on the line
+IBIAS 0 ibias 500n
+RSHUNT ibias 0 20meg
+CSOURCE ibias 0 1p
+VEN en_source 0 pwl(0 0 5u 0 5.005u {vdd})
+REN en_source bias_en_h 1k
+XBIAS ibias bias_en_h nbias vin 0 ldo_bias
+VDRAIN drain 0 0.5
+XTAIL drain nbias 0 0 sg13_hv_nmos w=2u l=4u m=12
+XWIRE_NBIAS nbias 0 cparasitic c=20f
+
+* Output voltage: power-down at 1.2 V, then a slow ramp down and up
+VOUT vout 0 pwl(0 1.2 30u 1.2 130u 0.95 230u 1.25)
+
+* Divider string, 12 MOhm
+XR1 vout pgf 0 rhigh w=0.5u l=171.03u
+XR2 pgf pgr 0 rhigh w=0.5u l=250.78u
+XR3 pgr fb 0 rhigh w=0.5u l=254.54u
+XR4 fb 0 0 rhigh w=0.5u l=3381.8u
+XWIRE_PGF pgf 0 cparasitic c=10f
+XWIRE_PGR pgr 0 cparasitic c=10f
+
+* Device under test
+XPGOOD pgr pgf vref nbias cmp vin_pgood vddd 0 ldo_pgood
+
+* Taps stepped to 20 mV overdrive through 1 MOhm, falling at 10 us and rising at 20 us
+VSTEP_PGR step_pgr 0 pwl(0 1.0753 10u 1.0753 10.01u 0.9168 20u 0.9168 20.01u 1.02)
+VSTEP_PGF step_pgf 0 pwl(0 1.1494 10u 1.1494 10.01u 0.98 20u 0.98 20.01u 1.0903)
+RSTEP_PGR step_pgr pgr_step 1meg
+RSTEP_PGF step_pgf pgf_step 1meg
+XWIRE_PGR_STEP pgr_step 0 cparasitic c=10f
+XWIRE_PGF_STEP pgf_step 0 cparasitic c=10f
+XPGOOD_STEP pgr_step pgf_step vref nbias cmp_step vin vddd 0 ldo_pgood
+XLOADP_STEP cmp_step_b cmp_step vddd vddd sg13_lv_pmos w=0.3u l=0.13u
+XLOADN_STEP cmp_step_b cmp_step 0 0 sg13_lv_nmos w=0.3u l=0.13u
+XWIRE_CMP_STEP cmp_step 0 cparasitic c=10f
+
+* Sequencer input as load
+XLOADP cmp_b cmp vddd vddd sg13_lv_pmos w=0.3u l=0.13u
+XLOADN cmp_b cmp 0 0 sg13_lv_nmos w=0.3u l=0.13u
+XWIRE_CMP cmp 0 cparasitic c=10f
+
+.control
+save v(vddd) v(vout) v(cmp) v(cmp_step) v(nbias) i(VIN_PGOOD) i(VDDD) v(pgr) v(pgf)
+tran 5n 230u 0 20n
+meas tran vddd_level avg v(vddd) from=1u to=2u
+let half = vddd_level/2
+meas tran cmp_pd max v(cmp) from=2u to=5u
+meas tran ipd avg i(VIN_PGOOD) from=3u to=5u
+meas tran iq_high avg i(VIN_PGOOD) from=8u to=10u
+meas tran iq_low avg i(VIN_PGOOD) from=125u to=130u
+meas tran iq_vddd avg i(VDDD) from=8u to=10u
+meas tran t_ready when v(cmp_step)=$&half rise=1
+meas tran t_fall when v(cmp_step)=$&half fall=1 from=10u
+meas tran t_rise when v(cmp_step)=$&half rise=1 from=20u
+meas tran t_ramp_fall when v(cmp)=$&half fall=1 from=30u
+meas tran t_ramp_rise when v(cmp)=$&half rise=1 from=130u
+meas tran vth_fall_v find v(vout) at=$&t_ramp_fall
+meas tran vth_rise_v find v(vout) at=$&t_ramp_rise
+
+* Count output edges on the slow ramp
+let cmp_ramp = v(cmp)
+let t = time
+let edges = 0
+let state = 1
+let k = 0
+while k < length(t)
+  if t[k] > 30u
+    if cmp_ramp[k] > 0.7*vddd_level
+      if state = 0
+        let edges = edges + 1
+        let state = 1
+      end
+    end
+    if cmp_ramp[k] < 0.3*vddd_level
+      if state = 1
+        let edges = edges + 1
+        let state = 0
+      end
+    end
+  end
+  let k = k + 1
+end
+
+let t_resp_fall_us = (t_fall - 10u)*1e6
+let t_resp_rise_us = (t_rise - 20u)*1e6
+let t_ready_us = (t_ready - 5u)*1e6
+let iq_ua = -iq_high*1e6
+let iq_low_ua = -iq_low*1e6
+let ipd_ua = -ipd*1e6
+let iq_vddd_ua = -iq_vddd*1e6
+echo "cmp_pd_v = $&cmp_pd"
+echo "t_ready_us = $&t_ready_us"
+echo "t_resp_fall_us = $&t_resp_fall_us"
+echo "t_resp_rise_us = $&t_resp_rise_us"
+echo "vth_rise_v = $&vth_rise_v"
+echo "vth_fall_v = $&vth_fall_v"
+echo "ramp_edges = $&edges"
+echo "iq_ua = $&iq_ua"
+echo "iq_low_ua = $&iq_low_ua"
+echo "iq_vddd_ua = $&iq_vddd_ua"
+echo "ipd_ua = $&ipd_ua"
+.endc
+.end

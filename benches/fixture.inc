@@ -1,0 +1,23 @@
+* bench fixture: supplies, reference, bias and output load
+
+* models for hand runs at tt; the sign-off tool sets its own corner
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.param vdd=3.3 vddd=1.2
+
+* reference through its source impedance
+VREFSRC REFSRC 0 1.0
+RREFSRC REFSRC VREF 10k
+
+* bias current with its source's shunt
+IBIASSRC 0 IBIAS 500n
+RBIASSRC IBIAS 0 20meg
+CBIASSRC IBIAS 0 1p
+
+* on-chip decoupling at VOUT, 200 pF
+XCL1 VOUT 0 cap_cmim w=182.6u l=182.6u
+XCL2 VOUT 0 cap_cmim w=182.6u l=182.6u
+XCL3 VOUT 0 cap_cmim w=182.6u l=182.6u
+XCL4 VOUT 0 cap_cmim w=182.6u l=182.6u

@@ -1,0 +1,39 @@
+* pd: VIN current in power-down, with and without VDDD
+
+.include fixture.inc
+.include ../spice/ldo_top.sp
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* EN low, VDDD and the clock present
+VINA VINA 0 {vdd}
+VDDD VDDD 0 {vddd}
+VCLK CLKSRC 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
+RCLK CLKSRC CLK 1k
+VRSTN RSTNSRC 0 {vddd}
+RRSTN RSTNSRC RSTN 1k
+REN EN 0 1k
+XDUT VINA 0 VDDD VREF IBIAS EN RSTN CLK VOUT VSENSE PGOOD FAULT ldo_top
+RSENSE VOUT VSENSE 1
+CPGOOD PGOOD 0 10f
+CFAULT FAULT 0 10f
+
+* VDDD absent, every logic input low
+VINB VINB 0 {vdd}
+RDDDB VDDDB 0 1k
+RCLKB CLKB 0 1k
+RRSTNB RSTNB 0 1k
+RENB ENB 0 1k
+XDUTB VINB 0 VDDDB VREF IBIAS ENB RSTNB CLKB VOUTB VSENSEB PGOODB FAULTB ldo_top
+RSENSEB VOUTB VSENSEB 1
+XCLB VOUTB 0 cap_cmim w=365.2u l=365.2u
+CPGOODB PGOODB 0 10f
+CFAULTB FAULTB 0 10f
+
+.tran 20n 40u
+.meas tran ipd_avg avg i(vina) from=30u to=40u
+.meas tran ipd_ua param='-ipd_avg*1e6'
+.meas tran ipd_noddd_avg avg i(vinb) from=30u to=40u
+.meas tran ipd_noddd_ua param='-ipd_noddd_avg*1e6'
+.meas tran vout_pd_v max v(vout) from=30u to=40u
+
+.end
