@@ -24,7 +24,8 @@ spiceinit: build/sim/.spiceinit
 build/sim/.spiceinit:
 	mkdir -p build/sim
 	{ echo "set num_threads=1"; echo "set ng_nomodcheck"; \
-	  for model in psp103 psp103_nqs r3_cmc mosvar; do echo "osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$$model.osdi"; done; } > $@
+	  for model in psp103 psp103_nqs r3_cmc mosvar; do echo "osdi $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$$model.osdi"; done; \
+	  echo "optran 1 1 1 10n 100u 0"; } > $@
 
 # One bench at one corner
 sim: build

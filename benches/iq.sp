@@ -17,8 +17,6 @@ CCMP CMP 0 5f
 
 .tran 20n 80u
 
-* average over the last 20 us, after the soft start
-.meas tran iin_avg avg i(vin) from=60u to=80u
-.meas tran iq_ua param='(-iin_avg - iload)*1e6'
+.include measure/iq.inc
 
 .end

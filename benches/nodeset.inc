@@ -11,5 +11,6 @@
 .nodeset v(xdut.xpgood.tail)=0.3 v(xdut.xpgood.source_fall)=0.3 v(xdut.xpgood.source_rise)=0.4 v(xdut.xpgood.mirror)={vdd-0.9}
 
 * regulating point
-.nodeset v(xdut.nbias)=0.7 v(xdut.gate)={vdd-0.9} v(vout)=1.2 v(vsense)=1.2
+* GATE follows the pass device's source-gate voltage at the deck's load current
+.nodeset v(xdut.nbias)=0.7 v(xdut.gate)={vdd-0.6-0.1*ln(iload/10u)-300*iload} v(vout)=1.2 v(vsense)=1.2
 .nodeset v(xdut.fb)=1 v(xdut.vrefs)=1

@@ -4,6 +4,10 @@
 .include ../spice/ldo_top.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* Loosen the absolute tolerances, because the logic cells' floating nodes otherwise stall
+* the solver at clock edges at the slow corners; 0.1 nA and 10 uV stay well below what is measured.
+.options abstol=1e-10 vntol=1e-5
+
 * EN low, VDDD and the clock present
 VINA VINA 0 {vdd}
 VDDD VDDD 0 {vddd}
@@ -29,11 +33,7 @@ XCLB VOUTB 0 cap_cmim w=365.2u l=365.2u
 CPGOODB PGOODB 0 10f
 CFAULTB FAULTB 0 10f
 
-.tran 20n 40u
-.meas tran ipd_avg avg i(vina) from=30u to=40u
-.meas tran ipd_ua param='-ipd_avg*1e6'
-.meas tran ipd_noddd_avg avg i(vinb) from=30u to=40u
-.meas tran ipd_noddd_ua param='-ipd_noddd_avg*1e6'
-.meas tran vout_pd_v max v(vout) from=30u to=40u
+.tran 20n 21u 0 10n
+.include measure/pd.inc
 
 .end

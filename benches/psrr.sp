@@ -3,6 +3,7 @@
 .include fixture.inc
 .include ../spice/ldo_core.sp
 .include nodeset.inc
+.param iload=1m
 
 VIN VIN 0 dc {vdd} ac 1
 VDDD VDDD 0 {vddd}
@@ -12,7 +13,7 @@ RPD PD 0 1k
 
 XDUT VIN 0 VDDD VREF IBIAS BIAS_EN PD VOUT VSENSE CMP ldo_core
 RSENSE VOUT VSENSE 1
-RLOAD VOUT 0 1.2k
+RLOAD VOUT 0 {1.2/iload}
 
 .control
 * supply rejection

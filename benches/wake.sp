@@ -4,6 +4,10 @@
 .include ../spice/ldo_top.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* Loosen the absolute tolerances, because the logic cells' floating nodes otherwise stall
+* the solver at clock edges at the slow corners; 0.1 nA and 10 uV stay well below what is measured.
+.options abstol=1e-10 vntol=1e-5
+
 VIN VIN 0 {vdd}
 VDDD VDDD 0 {vddd}
 
@@ -22,10 +26,15 @@ CPGOOD PGOOD 0 10f
 CFAULT FAULT 0 10f
 
 .control
-tran 10n 60u
+tran 10n 60u 0 10n
+
+* end of the run, on which every figure rests
+meas tran run_end find v(vout) at=60u
 
 * final value and the 2 % band
-meas tran vout_final avg v(vout) from=55u to=60u
+meas tran vout_settled avg v(vout) from=55u to=60u
+let vout_final = vout_settled + 0*run_end
+print vout_final
 let band = abs(v(vout) - vout_final) - 0.02*vout_final
 meas tran t_settle when band=0 cross=last
 
@@ -34,16 +43,20 @@ meas tran vddd_level avg v(vddd) from=0 to=5u
 let half = vddd_level/2
 meas tran t_en when v(en)=$&half rise=1
 meas tran t_pgood when v(pgood)=$&half rise=last
-meas tran pgood_final_v avg v(pgood) from=55u to=60u
+meas tran pgood_settled avg v(pgood) from=55u to=60u
+let pgood_final_v = pgood_settled + 0*run_end
+print pgood_final_v
 
-let t_wake_us = (max(t_settle, t_pgood) - t_en)*1e6
+let t_wake_us = (max(t_settle, t_pgood) - t_en)*1e6 + 0*run_end
 print t_wake_us
 
 * inrush and peak
-meas tran iin_peak max i(vin) from=5u to=60u
-let iin_peak_ma = -1000*vecmin(i(vin))
+meas tran iin_min min i(vin) from=5u to=60u
+let iin_peak_ma = -1000*iin_min + 0*run_end
 print iin_peak_ma
-meas tran vout_peak_v max v(vout) from=5u to=60u
+meas tran vout_max max v(vout) from=5u to=60u
+let vout_peak_v = vout_max + 0*run_end
+print vout_peak_v
 .endc
 
 .end

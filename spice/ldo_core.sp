@@ -17,6 +17,6 @@ XBIAS IBIAS BIAS_EN_H NBIAS VIN VSS ldo_bias
 XREF VREF PD_H PD_HB VREFS VSS ldo_ref
 XEA VREFS VREFS FB VSENSE GATE NBIAS VIN VSS ldo_ea
 XPASS GATE VOUT VSENSE FB PGR PGF VREFS PD_H PD_HB VIN VSS ldo_pass
-XPGOOD PGR PGF VREF NBIAS CMP VIN VDDD VSS ldo_pgood
+XPGOOD PGR PGF VREF NBIAS BIAS_EN_H CMP VIN VDDD VSS ldo_pgood
 
 .ends ldo_core

@@ -1,5 +1,5 @@
 * Power-good comparator
-.subckt ldo_pgood PGR PGF VREF NBIAS CMP VIN VDDD VSS
+.subckt ldo_pgood PGR PGF VREF NBIAS BIAS_EN_H CMP VIN VDDD VSS
 
 * Tail
 XTAIL1 TAIL NBIAS VSS VSS sg13_hv_nmos w=2u l=4u
@@ -39,10 +39,9 @@ XWIRE_MIRROR MIRROR VSS cparasitic c=5f
 XWIRE_OUT_H OUT_H VSS cparasitic c=8f
 
 * Power-down pull
-* With NBIAS at VSS this device pulls the mirror down, so OUT_H rises and CMP is held low. Biased, it sees
-* VREF less NBIAS with its source lifted and passes only leakage.
-XPULL MIRROR VREF NBIAS VSS sg13_hv_nmos w=0.3u l=100u
-* very long: tens of nA at most in power-down
+* With BIAS_EN_H low the tail is off, and this device holds OUT_H at VIN, so CMP is a defined low.
+XPULL OUT_H BIAS_EN_H VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+* off and silent once the bias is enabled
 
 * Buffer decision
 * The first inverter is ratioed so that it trips about one source-gate drop below VIN, where the mirror diode

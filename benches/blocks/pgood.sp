@@ -40,7 +40,7 @@ XWIRE_PGF pgf 0 cparasitic c=10f
 XWIRE_PGR pgr 0 cparasitic c=10f
 
 * Device under test
-XPGOOD pgr pgf vref nbias cmp vin_pgood vddd 0 ldo_pgood
+XPGOOD pgr pgf vref nbias bias_en_h cmp vin_pgood vddd 0 ldo_pgood
 
 * Taps stepped to 20 mV overdrive through 1 MOhm, falling at 10 us and rising at 20 us
 VSTEP_PGR step_pgr 0 pwl(0 1.0753 10u 1.0753 10.01u 0.9168 20u 0.9168 20.01u 1.02)
@@ -49,7 +49,7 @@ RSTEP_PGR step_pgr pgr_step 1meg
 RSTEP_PGF step_pgf pgf_step 1meg
 XWIRE_PGR_STEP pgr_step 0 cparasitic c=10f
 XWIRE_PGF_STEP pgf_step 0 cparasitic c=10f
-XPGOOD_STEP pgr_step pgf_step vref nbias cmp_step vin vddd 0 ldo_pgood
+XPGOOD_STEP pgr_step pgf_step vref nbias bias_en_h cmp_step vin vddd 0 ldo_pgood
 XLOADP_STEP cmp_step_b cmp_step vddd vddd sg13_lv_pmos w=0.3u l=0.13u
 XLOADN_STEP cmp_step_b cmp_step 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XWIRE_CMP_STEP cmp_step 0 cparasitic c=10f

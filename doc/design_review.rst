@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan,
+and a second review of the plan followed. Each finding below was worked out by hand against the
+plan. The last column names the bench, row or test that now covers it; rows are rows of
+``signoff/notaf_ldo.toml`` and its locked limits, and figures come from the schematic at the five
+corners unless stated otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The soft start ramped only the REF input while the high-pass input sat at a charged
+       reference, so the third input device took the tail and VOUT stepped late (wake-up 30 to
+       32 us at ss_cold).
+     - blocks wake_time
+     - Power-down resets the one soft-start node that feeds REF, the return of R_HP and the
+       divider's C_bottom, so all three inputs ramp together.
+     - wake bench: rows wake_time, wake_inrush and wake_peak at every corner
+   * - R2
+     - With a flat divider both poles lie below crossover and the margin stays near 25 degrees.
+     - blocks phase_margin
+     - Divider shaped to a high-frequency ratio c of 0.05 (C_top 1 pF, C_bottom 19 pF on 12 MOhm),
+       its zero at 80 kHz below the lowest crossover of 0.26 MHz.
+     - loop bench, row phase_margin at three loads and five corners; ``scripts/compensation.tcl``
+       and its tests
+   * - R3
+     - A return capacitor of 10 C_HP leaves an in-phase floor of 1/11 in beta, which costs up to
+       15 degrees.
+     - blocks phase_margin
+     - The return node is one 200 pF soft-start capacitor shared with the REF input, so the
+       floor reaches all three inputs and cancels in the pair; the model still counts a floor.
+     - loop bench; the floor cases of ``tests/test_compensation.tcl``
+   * - R4
+     - Divider shaping turns VREF to VOUT into a lead of 1/c, so VOUT runs to VIN at wake-up.
+     - blocks wake_time
+     - C_bottom returns to the soft-start node, so VOUT follows VREF with a lag, never a lead.
+       The replica of the first plan was dropped.
+     - wake bench, row wake_peak; psrr bench, row vref_gain_10k
+   * - R5
+     - Single voltage injection misreads the margin with tens of pF on the sense side.
+     - blocks phase_margin
+     - VSENSE port; Tian's two-run injection between VOUT and VSENSE.
+     - loop bench; ``tests/test_tian.tcl`` (two-pole loop with 48 pF on the sense side, within
+       1 degree of its closed form)
+   * - R6
+     - Undershoot set by the GATE node and the tail current.
+     - blocks undershoot
+     - 12-unit tail (5.5 uA with the bench's bias source), GATE node about 90 fF, and c raised
+       from 0.03 to 0.05 for more gain in the middle band.
+     - step bench, row undershoot at every corner
+   * - R7
+     - Nothing limits the pass current, so releasing a large load overshoots.
+     - degrades margin
+     - Recorded. A current limit and clamp come after the specification is built.
+     - step bench, row release_overshoot (1 mA to 10 uA)
+   * - R8
+     - The level shifter's hardest flip is in no locked corner.
+     - degrades margin
+     - Latch sized against slow N, -40 C, VDDD 1.08 V and VIN 3.6 V (3.2 ns flip in a block run).
+     - crossing run, listed as open in ``signoff/pending``
+   * - R9
+     - With VDDD absent the shifters keep an undefined state.
+     - minor
+     - A VDDD detector on VIN forces PD_H high and BIAS_EN_H low below about 0.7 V of VDDD.
+     - pd bench, row powerdown_no_vddd
+   * - R10
+     - PGOOD relied on the clock to fall.
+     - minor
+     - In GOOD, PGOOD is the registered state ANDed with CMP.
+     - ``tests/test_seq.tcl``, case with the clock stopped and CMP low
+   * - R11
+     - A falling threshold of 93 % trips on an allowed undershoot.
+     - minor
+     - Rising threshold 93 %, falling 87 %, each from its own tap.
+     - step bench, row pgood_through_step
+   * - R12
+     - Bias settling was under-budgeted.
+     - degrades margin
+     - The IBIAS diode stays biased from the pin in power-down; only the gate line is switched.
+     - wake bench timing; ``benches/blocks/bias.sp``
+   * - R13
+     - A comparator on the ramping reference asserts PGOOD early.
+     - blocks wake_time
+     - The comparator uses VREF.
+     - wake bench, row wake_time (VOUT within 2 % and PGOOD both)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The replica of the divider's pole and zero delays the REF ramp by tens of microseconds,
+       and VOUT then runs towards VIN.
+     - blocks wake_time
+     - Replica dropped; C_bottom returns to the soft-start node.
+     - wake bench, rows wake_time and wake_peak (VOUT peak at most 1.32 V)
+   * - S2
+     - A PG tap on the shaped divider lags VOUT by tens of microseconds, at wake-up and on loss
+       of regulation.
+     - blocks wake_time
+     - The PG taps come from their own unshaped 10 MOhm string on VSENSE (0.12 uA).
+     - wake bench, row wake_time; ``benches/blocks/pgood.sp``
+   * - S3
+     - Rows that must hold on the extracted core can pass on the schematic alone.
+     - blocks sign-off
+     - Each analog configuration of the drawn core will run dc, loop, step and psrr on the whole
+       regulator with the extracted core inserted, at every corner and to the same limits.
+     - open: ``core_layout`` in ``signoff/pending``

@@ -1,0 +1,108 @@
+# notaf_ldo
+
+notaf_ldo is an output-capacitorless 1.2 V low-dropout regulator for the always-on domain of a
+sensor-node chip on IHP SG13G2. It regulates VOUT from a VIN of 2.7 to 3.6 V into 200 pF of
+on-chip decoupling for loads of 10 uA to 2 mA, and draws about 7 uA of quiescent current.
+It is compensated by active feedback instead of a Miller capacitor: a high-pass copy of VOUT
+drives a third input device of the error amplifier, so the pass device's gate stays a light node
+and the loop is stable at every load without an external capacitor. A small sequencer on VDDD
+wakes it up, reports PGOOD and raises FAULT when regulation is lost.
+
+This is a first cut. Every block is in transistors and the whole circuit regulates at every
+corner on the schematic. The real-number model, the sequencer's self-checking bench around it,
+the OpenROAD flow of the sequencer, the drawn core and the planted faults are not built yet, and
+`signoff/pending` lists them with every row that is not met.
+
+## Block diagram
+
+```
+                                  GATE
+ VREF ─► ldo_ref ─VREFS─┬─► ldo_ea (+) ──────────► ldo_pass ──────────────► VOUT ─► decap, load
+           (soft start)  ├─► (-) CP ◄─R_HP─┐          │ divider, PG string      │
+                         │                └──C_HP──── VSENSE ◄────────────────┘ (joined at the load)
+                         │   (-) FB ◄──────────────── FB (C_bottom returns to VREFS)
+                         │ NBIAS ▲                    │ PGR, PGF
+ IBIAS ─► ldo_bias ──────┼───────┘                    ▼
+            ▲            └──────────── VREF ──► ldo_pgood ─CMP─► ldo_seq ─► PGOOD, FAULT
+            └─ BIAS_EN_H, PD_H ◄── ldo_lvlshift ◄─────────────────┘ ◄── EN, RSTN, CLK (VDDD)
+```
+
+## Results
+
+Figures are the worst over the five corners of the locked limits (tt; ss at 2.7 V, -40 and
+125 C; ff at 3.6 V, -40 and 125 C) from `signoff run signoff/notaf_ldo.toml` on the schematic
+(transistors with junction areas and estimated wire loads; the sequencer as kit cells at
+transistor level). No layout is extracted yet. The datasheet, `doc/datasheet.md`, gives each
+corner.
+
+| Row | Specification | Worst figure | View |
+|---|---|---|---|
+| VOUT, 10 uA to 2 mA, 2.7 to 3.6 V, 10 mismatch samples | 1.152 to 1.248 V | RESULT_VOUT | schematic |
+| Phase margin at 10 uA, 200 uA, 2 mA (Tian injection) | at least 45 deg | RESULT_PM | schematic |
+| Undershoot, 10 uA to 1 mA in 5 us | at most 100 mV | RESULT_UNDER | schematic |
+| Wake-up at 1 mA, EN to VOUT within 2 % and PGOOD high | at most 30 us | RESULT_WAKE | schematic, logic in cells |
+| VIN current peak during wake-up | at most 10 mA | RESULT_INRUSH | schematic, logic in cells |
+| PSRR at 1 kHz, 1 mA | at least 40 dB | RESULT_PSRR1K | schematic |
+| PSRR at 10 kHz, 1 mA (stretch) | at least 40 dB | RESULT_PSRR10K | schematic |
+| Quiescent current at 10 uA and 1 mA, tt | at most 12 uA | RESULT_IQ | schematic |
+| Power-down VIN current at 125 C | at most 1 uA | RESULT_PD | schematic, logic in cells |
+| Wake-up model against transistors | within 15 % | not built | model |
+
+## Use
+
+You need the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Yosys with `read_slang`,
+Icarus Verilog, tclsh 8.6 and the project's sign-off tool, `signoff`. Two commands set up and
+run the main job, then the tests:
+
+```
+make setup signoff
+make test
+```
+
+`make setup` installs what is missing from Debian's packages. `make signoff` synthesises the
+sequencer, writes its transistor-level netlist into `build/seq/` and runs
+`signoff run signoff/notaf_ldo.toml`. Only a last line of SIGNOFF PASS is signed off; while rows
+or parts stand in `signoff/pending`, the run ends SIGNOFF OPEN. `make test` runs the project's own
+tests and closes with a line `N passed, N failed`.
+
+While you work on one bench, run it at one corner:
+
+```
+make sim BENCH=wake CORNER=tt
+```
+
+`make chp-sweep` repeats the loop bench over C_HP at tt, and `make plots` draws the curves in
+`doc/img/` from tt runs.
+
+The kit's DRC rules LU.b (substrate ties within 20 um of N+ outside a well) and the wide-metal
+spacing rules are left to the sign-off tool's DRC, which runs them with the kit's deck; the
+project does not measure them again.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VIN | supply | 2.7 to 3.6 V | supply of every analog block |
+| VSS | supply | 0 V | ground |
+| VDDD | supply | 1.2 V ± 10 % | logic supply |
+| VREF | input | 1.0 V | reference |
+| IBIAS | input | 500 nA into the pin | bias current |
+| EN | input | VDDD | enable, high to run, asynchronous |
+| RSTN | input | VDDD | reset of the logic, low to reset, asynchronous |
+| CLK | input | VDDD, 1 MHz | sequencer clock |
+| VOUT | output | 1.2 V | regulated output, the pass device's drain |
+| VSENSE | input | 1.2 V | feedback sense, joined to VOUT at the load |
+| PGOOD | output | VDDD | high in regulation after wake-up |
+| FAULT | output | VDDD | high after 64 cycles without regulation, until power-down |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one hand-written subcircuit a block, `ldo_core` (analog) and `ldo_top` (with the sequencer) |
+| `rtl/` | `ldo_seq.sv`, the sequencer |
+| `benches/` | the ngspice benches that the sign-off tool runs, their measurements in `measure/`, and block benches in `blocks/` |
+| `scripts/` | sequencer synthesis and netlist generator, the compensation model, Tian's loop-gain measurement, the C_HP sweep |
+| `signoff/` | the locked limits, the configuration and the pending list |
+| `tests/` | the project's tests, with their inputs in `tests/cases/` |
+| `doc/` | datasheet, design review, compensation, and a note on each design failure |

@@ -1,0 +1,16 @@
+# Operating point of the whole core
+
+With ldo_pgood in the core, ngspice's operating point failed or settled in a wrong state: the
+dc bench read VOUT of 0.4 mV or NaN at some loads, and the psrr bench read 87 dB because VOUT
+sat in power-down.
+
+Cause: the level-shifter latches and the comparator's self-steered hysteresis are bistable
+loops, and gmin and source stepping cannot choose a state. With a current-source load,
+ngspice's transient fallback ramps the load before the regulator is up and drives VOUT
+negative.
+
+Fix: the op-based benches (dc, loop, psrr, step) load VOUT with resistors sized for each load
+current at 1.2 V and give the bistable nodes a start point in `benches/nodeset.inc`. Every
+node also gets 1 TOhm to ground (`rshunt`), which is negligible against the 100 nA currents of
+the design. The iq bench and the whole-circuit benches start from zero supplies, so they need
+no start point, and the wake bench shows that the circuit reaches the enabled state itself.
