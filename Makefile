@@ -7,9 +7,13 @@ BENCH ?= wake
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all build seq spiceinit sim test signoff clean
+.PHONY: all setup build seq spiceinit sim test signoff chp-sweep plots clean
 
 all: build
+
+# Tools from Debian's packages, where missing
+setup:
+	bash scripts/setup.sh
 
 build: seq spiceinit
 
@@ -36,6 +40,14 @@ test: build
 
 signoff: build
 	signoff run $(CONFIG)
+
+# Loop margin over C_HP at tt, recorded in doc/compensation.md
+chp-sweep: build
+	tclsh scripts/chp_sweep.tcl
+
+# Datasheet plots from tt runs
+plots: build
+	tclsh scripts/plots.tcl
 
 clean:
 	rm -rf build

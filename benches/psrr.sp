@@ -17,7 +17,10 @@ RLOAD VOUT 0 {1.2/iload}
 
 .control
 * supply rejection
+set wr_singlescale
+set wr_vecnames
 ac dec 20 10 10meg
+wrdata psrr_vin.dat v(vout)
 let rejection = -db(v(vout))
 meas ac psrr_1k_db find rejection at=1k
 meas ac psrr_10k_db find rejection at=10k
@@ -26,6 +29,7 @@ meas ac psrr_10k_db find rejection at=10k
 alter vin acmag=0
 alter vrefsrc acmag=1
 ac dec 20 10 10meg
+wrdata psrr_vref.dat v(vout)
 let gain = db(v(vout))
 meas ac vref_gain_10k_db find gain at=10k
 meas ac vref_gain_peak_db max gain

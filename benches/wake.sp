@@ -27,6 +27,9 @@ CFAULT FAULT 0 10f
 
 .control
 tran 10n 60u 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat v(vout) v(pgood) v(en) i(vin)
 
 * end of the run, on which every figure rests
 meas tran run_end find v(vout) at=60u

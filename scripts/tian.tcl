@@ -171,7 +171,7 @@ proc tian::analyse {frequencies gains} {
         }
     }
     dict create t_dc_db [lindex $gain_db 0] crossings $crossings phase_crossings $phase_crossings \
-        low [lindex $frequencies 0] high [lindex $frequencies end]
+        low [lindex $frequencies 0] high [lindex $frequencies end] gain_db $gain_db phase_deg $phase_deg
 }
 
 # Report margins from a run folder
@@ -182,6 +182,14 @@ proc tian::report {folder} {
     puts "reading tian_v.dat and tian_i.dat in $folder"
     lassign [read_runs $folder] voltage current
     set result [analyse [dict get $voltage frequency] [loop_gain $voltage $current]]
+
+    # Write the loop gain for plots
+    set handle [open [file join $folder loop_gain.dat] w]
+    puts $handle "frequency gain_db phase_deg"
+    foreach f [dict get $voltage frequency] g [dict get $result gain_db] p [dict get $result phase_deg] {
+        puts $handle [format "%.6e %.4f %.3f" $f $g $p]
+    }
+    close $handle
     set crossings [dict get $result crossings]
     if {![llength $crossings]} {
         error [format "no unity crossing between %.4g and %.4g Hz (|T| at the first point %.1f dB)" \

@@ -33,22 +33,24 @@ VPROBE probe 0 0.3
 XPROBE probe nbias 0 0 sg13_hv_nmos w=2u l=4u
 
 .control
-tran 2n 10u
+tran 2n 10.5u
+meas tran run_end find v(nbias) at=10u
 meas tran ipd avg i(VIN) from=3u to=5u
 meas tran iq avg i(VIN) from=8u to=10u
 meas tran nbias_final avg v(nbias) from=9u to=10u
 meas tran iunit_final avg i(VPROBE) from=9u to=10u
 meas tran vpin_pd avg v(ibias) from=4u to=5u
 let verr = abs(v(nbias) - nbias_final) - 0.02*nbias_final
-meas tran tv when verr=0 fall=last
+meas tran tv when verr=0 cross=last
 let ierr = abs(i(VPROBE) - iunit_final) + 0.02*iunit_final
-meas tran ti when ierr=0 fall=last
-let ipd_ua = -ipd*1e6
-let iq_ua = -iq*1e6
-let nbias_settle_us = (tv - 5u)*1e6
-let iunit_settle_us = (ti - 5u)*1e6
-let iunit_na = -iunit_final*1e9
-echo "nbias_v = $&nbias_final"
+meas tran ti when ierr=0 cross=last
+let ipd_ua = -ipd*1e6 + 0*run_end
+let iq_ua = -iq*1e6 + 0*run_end
+let nbias_settle_us = (tv - 5u)*1e6 + 0*run_end
+let iunit_settle_us = (ti - 5u)*1e6 + 0*run_end
+let iunit_na = -iunit_final*1e9 + 0*run_end
+let nbias_v = nbias_final + 0*run_end
+echo "nbias_v = $&nbias_v"
 echo "nbias_settle_us = $&nbias_settle_us"
 echo "iunit_na = $&iunit_na"
 echo "iunit_settle_us = $&iunit_settle_us"

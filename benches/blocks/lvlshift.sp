@@ -41,7 +41,8 @@ XWIRE_PD_HB pd_hb 0 cparasitic c=20f
 
 .control
 save v(vin_shift) v(vddd) v(bias_en) v(pd) v(bias_en_h) v(pd_h) v(pd_hb) i(VIN_SHIFT)
-tran 0.2n 58u 0 5n
+tran 0.2n 58.5u 0 5n
+meas tran run_end find v(vddd) at=58u
 meas tran vin_level avg v(vin_shift) from=1u to=2u
 meas tran vddd_level avg v(vddd) from=5u to=6u
 let vin_half = vin_level/2
@@ -87,6 +88,9 @@ let flips[3] = t_bias_fall_ns
 let flips[4] = t_pd_rise_ns
 let flips[5] = t_pdb_fall_ns
 let t_flip_ns = vecmax(flips)
+let state_lost_bias = state_lost_bias + 0*run_end
+let state_lost_pd = state_lost_pd + 0*run_end
+let state_lost_pdb = state_lost_pdb + 0*run_end
 let ipd_ua = -i_vddd_off*1e6
 let iq_ua = -i_static*1e6
 echo "t_bias_rise_ns = $&t_bias_rise_ns"

@@ -61,7 +61,8 @@ XWIRE_CMP cmp 0 cparasitic c=10f
 
 .control
 save v(vddd) v(vout) v(cmp) v(cmp_step) v(nbias) i(VIN_PGOOD) i(VDDD) v(pgr) v(pgf)
-tran 5n 230u 0 20n
+tran 5n 232u 0 20n
+meas tran run_end find v(vout) at=230u
 meas tran vddd_level avg v(vddd) from=1u to=2u
 let half = vddd_level/2
 meas tran cmp_pd max v(cmp) from=2u to=5u
@@ -69,7 +70,7 @@ meas tran ipd avg i(VIN_PGOOD) from=3u to=5u
 meas tran iq_high avg i(VIN_PGOOD) from=8u to=10u
 meas tran iq_low avg i(VIN_PGOOD) from=125u to=130u
 meas tran iq_vddd avg i(VDDD) from=8u to=10u
-meas tran t_ready when v(cmp_step)=$&half rise=1
+meas tran t_ready when v(cmp_step)=$&half rise=1 from=5u
 meas tran t_fall when v(cmp_step)=$&half fall=1 from=10u
 meas tran t_rise when v(cmp_step)=$&half rise=1 from=20u
 meas tran t_ramp_fall when v(cmp)=$&half fall=1 from=30u
@@ -101,6 +102,7 @@ while k < length(t)
   let k = k + 1
 end
 
+let edges = edges + 0*run_end
 let t_resp_fall_us = (t_fall - 10u)*1e6
 let t_resp_rise_us = (t_rise - 20u)*1e6
 let t_ready_us = (t_ready - 5u)*1e6

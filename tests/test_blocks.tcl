@@ -1,0 +1,315 @@
+# Block bench measurement tests
+source [file join [file dirname [info script]] lib check.tcl]
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set scratch [file join $root build tests blocks]
+file delete -force $scratch
+file mkdir $scratch
+
+# Make the ngspice start-up file
+if {![file exists [file join $root build sim .spiceinit]]} {
+    puts "writing build/sim/.spiceinit"
+    exec make -C $root spiceinit
+}
+set env(SPICE_USERINIT_DIR) [file join $root build sim]
+
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Take a bench's measurement lines
+# These are the .control lines after its tran line, and any top-level .meas line.
+proc measurement_lines {bench} {
+    set lines [split [read_text $bench] \n]
+    set control {}
+    set start [lsearch -regexp $lines {^\s*\.control\s*$}]
+    if {$start >= 0} {
+        set end [lsearch -start $start -regexp $lines {^\s*\.endc\s*$}]
+        if {$end < 0} {
+            error "[file tail $bench] has no .endc"
+        }
+        set block [lrange $lines $start+1 $end-1]
+        set at [lsearch -regexp $block {^\s*tran\s}]
+        if {$at >= 0} {
+            set control [lrange $block $at+1 end]
+        }
+    }
+    set meas [lsearch -all -inline -regexp -nocase $lines {^\s*\.meas(ure)?\s}]
+    if {![llength [lsearch -all -not -regexp $control {^\s*(\*.*)?$}]] && ![llength $meas]} {
+        error "[file tail $bench] has no measurement after a tran line"
+    }
+    dict create control $control meas $meas
+}
+
+# Write a case deck with a bench's measurement lines
+# The .control lines go after the case's own tran line, any .meas line before its .control.
+proc splice {case bench} {
+    set lines [split [read_text [file join $::cases blocks_$case.sp]] \n]
+    set control [lsearch -regexp $lines {^\s*\.control\s*$}]
+    set at [expr {$control < 0 ? -1 : [lsearch -start $control -regexp $lines {^\s*tran\s}]}]
+    if {$at < 0} {
+        error "blocks_$case.sp has no tran line in a .control block"
+    }
+    set measurement [measurement_lines [file join $::root benches blocks $bench.sp]]
+    set lines [linsert $lines $at+1 {*}[dict get $measurement control]]
+    set lines [linsert $lines $control {*}[dict get $measurement meas]]
+    set folder [file join $::scratch $case]
+    file mkdir $folder
+    set deck [file join $folder blocks_$case.sp]
+    set handle [open $deck w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    return $deck
+}
+
+# Run ngspice and collect its figures and complaints
+# A failed meas leaves the let and echo lines that use it running, so every
+# error, warning or failed line counts against the whole run.
+proc simulate {case deck} {
+    set folder [file join $::scratch $case]
+    file mkdir $folder
+    cd $folder
+    set start [clock milliseconds]
+    set status [catch {exec ngspice -b $deck 2>@1} output options]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    cd $::root
+    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+        error "ngspice did not start: $output"
+    }
+    regsub {\n?child process exited abnormally$} $output "" output
+    set handle [open [file join $folder ngspice.log] w]
+    puts $handle $output
+    close $handle
+
+    set figures {}
+    set complaints {}
+    foreach line [split $output \n] {
+        if {[regexp {^(Circuit|Reset re-loads circuit):} $line]} {
+            continue
+        }
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line - name value]} {
+            dict lappend figures [string tolower $name] $value
+        }
+        if {[regexp -nocase {error|fail|warning|no such|undefined|invalid|abort|cannot} $line]} {
+            lappend complaints [string trim $line]
+        }
+    }
+    if {$status} {
+        lappend complaints "ngspice exited with an error"
+    }
+    puts [format "    %-26s %5.2f s, %d figures, %d complaints" $case $seconds [dict size $figures] [llength $complaints]]
+    dict create figures $figures complaints $complaints
+}
+
+# Prepare and run one case, keeping a setup error for its checks
+proc run_case {case bench} {
+    if {[catch {simulate $case [splice $case $bench]} run]} {
+        puts "    $case: could not run ($run)"
+        return [dict create setup $run]
+    }
+    return $run
+}
+
+# Return every value printed under a name
+# Complaints and a failed value make it an error.
+proc readings {run name} {
+    if {[dict exists $run setup]} {
+        error "could not run: [dict get $run setup]"
+    }
+    set complaints [dict get $run complaints]
+    if {[llength $complaints]} {
+        set worst [lsearch -inline -regexp -nocase $complaints {error|fail}]
+        error "ngspice complained: [expr {$worst ne "" ? $worst : [lindex $complaints 0]}]"
+    }
+    if {![dict exists $run figures $name]} {
+        error "no $name printed"
+    }
+    set values [dict get $run figures $name]
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "$name = $value"
+        }
+    }
+    return $values
+}
+
+# Compare every printed value of a figure with its known answer
+# A meas result and its echo both print, so a figure can appear twice.
+proc check {case run name want tolerance} {
+    if {[catch {readings $run $name} values]} {
+        fail $case $values
+        return
+    }
+    foreach value $values {
+        if {abs($value - $want) > $tolerance} {
+            near $case $value $want $tolerance
+            return
+        }
+    }
+    pass $case
+}
+
+# Expect one figure to fail
+# A case that could not run at all fails instead of passing as refused.
+proc must_fail {case run name} {
+    if {[dict exists $run setup]} {
+        fail $case "could not run: [dict get $run setup]"
+        return
+    }
+    refuses $case [list readings $run $name]
+}
+
+# Expect a figure to fail or to reach at least a floor
+proc fails_or_above {case run name floor} {
+    if {[dict exists $run setup]} {
+        fail $case "could not run: [dict get $run setup]"
+    } elseif {[catch {readings $run $name} values]} {
+        pass $case
+        puts "    refused as expected: $values"
+    } elseif {[::tcl::mathfunc::min {*}$values] < $floor} {
+        fail $case "got [join $values {, }], want at least [format %.4g $floor] or a failure"
+    } else {
+        pass $case
+    }
+}
+
+# Expect a figure to fail or to match a known answer
+proc fails_or_near {case run name want tolerance} {
+    if {[dict exists $run setup]} {
+        fail $case "could not run: [dict get $run setup]"
+    } elseif {[catch {readings $run $name} values]} {
+        pass $case
+        puts "    refused as expected: $values"
+    } else {
+        check $case $run $name $want $tolerance
+    }
+}
+
+# Check the bias measurements
+# Both decks settle at 0.6 V and 500 nA after an overshoot and a dip, in
+# opposite orders, and the last entry into the 2 % band sets each time.
+puts "running the measurement lines of blocks/bias.sp"
+foreach {order nbias_entry unit_entry} {overshoot_first 7.9 7.4 dip_first 8.14 8.1} {
+    set run [run_case bias_$order bias]
+    check bias_${order}_nbias $run nbias_v 0.6 1e-4
+    check bias_${order}_nbias_settle $run nbias_settle_us [expr {$nbias_entry - 5}] 0.005
+    check bias_${order}_iunit $run iunit_na 500.0 0.1
+    check bias_${order}_iunit_settle $run iunit_settle_us [expr {$unit_entry - 5}] 0.005
+    check bias_${order}_vpin_pd $run vpin_pd_v 0.1 0.001
+    check bias_${order}_iq $run iq_ua 5.0 0.01
+    check bias_${order}_ipd $run ipd_ua 0.3 0.001
+}
+
+# NBIAS leaves its band at 9.917 us and the unit current at 9.915 us, so
+# neither has settled and an earlier entry must not count.
+set run [run_case bias_drift bias]
+fails_or_above bias_drift_nbias_settle $run nbias_settle_us [expr {9.917 - 5}]
+fails_or_above bias_drift_iunit_settle $run iunit_settle_us [expr {9.915 - 5}]
+
+set run [run_case bias_no_vin bias]
+must_fail bias_no_vin_iq $run iq_ua
+must_fail bias_no_vin_ipd $run ipd_ua
+set run [run_case bias_no_probe bias]
+must_fail bias_no_probe_iunit $run iunit_na
+must_fail bias_no_probe_iunit_settle $run iunit_settle_us
+set run [run_case bias_no_nbias bias]
+must_fail bias_no_nbias_nbias $run nbias_v
+must_fail bias_no_nbias_settle $run nbias_settle_us
+must_fail bias_no_ibias [run_case bias_no_ibias bias] vpin_pd_v
+
+# A reversed probe current must not read as 500 nA.
+fails_or_near bias_probe_reversed [run_case bias_probe_reversed bias] iunit_na -500.0 0.1
+
+# Short runs must fail, because ngspice clips a window past the stop time without a word.
+set run [run_case bias_short_run bias]
+must_fail bias_short_run_nbias $run nbias_v
+must_fail bias_short_run_iunit $run iunit_na
+must_fail bias_short_run_iq $run iq_ua
+
+# Check the power-good measurements
+# VOUT falls 2.5 mV/us from 1.2 V at 30 us and rises 3 mV/us from 0.95 V at
+# 130 us. CMP_STEP and CMP cross 0.66 V at the times in each deck.
+puts "running the measurement lines of blocks/pgood.sp"
+foreach {order ready fall rise ramp_fall ramp_rise edges bumps} {
+    fall_chatter 5.8 10.5 21.2 92 185 4 {0.15 0.4}
+    rise_chatter 5.6 11.3 20.4 90 180 6 {0.4 0.15}
+} {
+    set run [run_case pgood_$order pgood]
+    check pgood_${order}_cmp_pd $run cmp_pd_v [::tcl::mathfunc::max {*}$bumps] 0.001
+    check pgood_${order}_ready $run t_ready_us [expr {$ready - 5}] 0.005
+    check pgood_${order}_resp_fall $run t_resp_fall_us [expr {$fall - 10}] 0.005
+    check pgood_${order}_resp_rise $run t_resp_rise_us [expr {$rise - 20}] 0.005
+    check pgood_${order}_vth_fall $run vth_fall_v [expr {1.2 - 2.5e-3 * ($ramp_fall - 30)}] 1e-4
+    check pgood_${order}_vth_rise $run vth_rise_v [expr {0.95 + 3e-3 * ($ramp_rise - 130)}] 1e-4
+    check pgood_${order}_edges $run ramp_edges $edges 0.01
+    check pgood_${order}_iq $run iq_ua 1.5 0.005
+    check pgood_${order}_iq_low $run iq_low_ua 1.1 0.005
+    check pgood_${order}_iq_vddd $run iq_vddd_ua 0.8 0.005
+    check pgood_${order}_ipd $run ipd_ua 0.1 0.001
+}
+
+# A glitch before the enable at 5 us must not count as the ready edge.
+check pgood_ready_glitch [run_case pgood_ready_glitch pgood] t_ready_us 0.8 0.005
+
+set run [run_case pgood_no_vin pgood]
+must_fail pgood_no_vin_iq $run iq_ua
+must_fail pgood_no_vin_iq_low $run iq_low_ua
+must_fail pgood_no_vin_ipd $run ipd_ua
+must_fail pgood_no_vddd [run_case pgood_no_vddd pgood] iq_vddd_ua
+set run [run_case pgood_no_cmp pgood]
+must_fail pgood_no_cmp_pd $run cmp_pd_v
+must_fail pgood_no_cmp_vth_fall $run vth_fall_v
+must_fail pgood_no_cmp_edges $run ramp_edges
+set run [run_case pgood_no_cmp_step pgood]
+must_fail pgood_no_cmp_step_ready $run t_ready_us
+must_fail pgood_no_cmp_step_resp_fall $run t_resp_fall_us
+must_fail pgood_no_vout [run_case pgood_no_vout pgood] vth_rise_v
+must_fail pgood_no_trip [run_case pgood_no_trip pgood] vth_fall_v
+must_fail pgood_no_rise [run_case pgood_no_rise pgood] vth_rise_v
+
+# The chatter at 210 and 220 us lies past the stop at 200 us.
+must_fail pgood_short_run [run_case pgood_short_run pgood] ramp_edges
+must_fail pgood_short_iq [run_case pgood_short_iq pgood] iq_low_ua
+
+# Check the level shifter measurements
+# The inputs cross 0.6 V at 6.01, 8.01, 10.01 and 12.01 us, and the slowest
+# flip comes last in one deck and first in the other.
+puts "running the measurement lines of blocks/lvlshift.sp"
+foreach {order delays forced off lost} {
+    slowest_last {1.5 2.5 3.5 4.5 5.5 7.5} 41 {0.12 3.1 0.2} {0.15 3.0 0.25}
+    slowest_first {6.5 2.0 3.0 1.0 4.0 0.5} 36 {0.12 3.1 0.2} {0.15 3.0 0.25}
+} {
+    set run [run_case lvlshift_$order lvlshift]
+    foreach name {bias_rise pd_fall pdb_rise bias_fall pd_rise pdb_fall} delay $delays {
+        check lvlshift_${order}_$name $run t_${name}_ns $delay 0.01
+    }
+    check lvlshift_${order}_flip $run t_flip_ns [::tcl::mathfunc::max {*}$delays] 0.01
+    check lvlshift_${order}_vddd_trip $run vddd_trip_v [expr {1.2 * (56 - $forced) / 40}] 0.001
+    foreach name {bias_en_h pd_h pd_hb} value $off {
+        check lvlshift_${order}_off_$name $run off_${name}_v $value 0.001
+    }
+    foreach name {bias_en_h pd_h pd_hb} value $lost {
+        check lvlshift_${order}_lost_$name $run lost_${name}_v $value 0.001
+    }
+    check lvlshift_${order}_iq $run iq_ua 3.0 0.01
+    check lvlshift_${order}_ipd $run ipd_ua 0.2 0.001
+}
+
+set run [run_case lvlshift_no_vin lvlshift]
+must_fail lvlshift_no_vin_iq $run iq_ua
+must_fail lvlshift_no_vin_ipd $run ipd_ua
+must_fail lvlshift_no_vddd [run_case lvlshift_no_vddd lvlshift] vddd_trip_v
+set run [run_case lvlshift_no_pd_hb lvlshift]
+must_fail lvlshift_no_pd_hb_rise $run t_pdb_rise_ns
+must_fail lvlshift_no_pd_hb_off $run off_pd_hb_v
+must_fail lvlshift_no_override [run_case lvlshift_no_override lvlshift] vddd_trip_v
+set run [run_case lvlshift_short_run lvlshift]
+must_fail lvlshift_short_run_bias_en_h $run lost_bias_en_h_v
+must_fail lvlshift_short_run_pd_h $run lost_pd_h_v
+must_fail lvlshift_short_run_pd_hb $run lost_pd_hb_v
+
+done
