@@ -7,7 +7,7 @@ BENCH ?= wake
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all setup build seq spiceinit sim test signoff chp-sweep plots clean
+.PHONY: all setup build seq spiceinit sim test signoff compensation chp-sweep plots clean
 
 all: build
 
@@ -40,6 +40,10 @@ test: build
 
 signoff: build
 	signoff run $(CONFIG)
+
+# Loop model: the reference's closed form and the margin over R_HP C_HP
+compensation:
+	tclsh scripts/compensation.tcl scripts/ldo_loop.txt
 
 # Loop margin over C_HP at tt, recorded in doc/compensation.md
 chp-sweep: build

@@ -7,9 +7,13 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=3.3 vddd=1.2
 
-* reference through its source impedance
+* solver options, the same as the sign-off configuration's
+.options method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-15
+
+* reference through its source impedance and capacitance
 VREFSRC REFSRC 0 1.0
 RREFSRC REFSRC VREF 10k
+CREFSRC VREF 0 1p
 
 * bias current with its source's shunt
 IBIASSRC 0 IBIAS 500n

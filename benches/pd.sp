@@ -4,15 +4,18 @@
 .include ../spice/ldo_top.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* Loosen the absolute tolerances, because the logic cells' floating nodes otherwise stall
-* the solver at clock edges at the slow corners; 0.1 nA and 10 uV stay well below what is measured.
-.options abstol=1e-10 vntol=1e-5
+* The logic cells' clock edges are solved with the configuration's gear steps, a tight
+* truncation control (trtol 1), more iterations a step and absolute tolerances of 0.1 nA
+* and 10 uV, well below what is measured; with default steps, and with trapezoidal steps,
+* the run stalled on those edges at the slow corners (doc/failures/logic-timestep.md).
+.options itl4=50 trtol=1 abstol=1e-10 vntol=1e-5
 
 * EN low, VDDD and the clock present
 VINA VINA 0 {vdd}
 VDDD VDDD 0 {vddd}
 VCLK CLKSRC 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
 RCLK CLKSRC CLK 1k
+CCLK CLK 0 1p
 VRSTN RSTNSRC 0 {vddd}
 RRSTN RSTNSRC RSTN 1k
 REN EN 0 1k

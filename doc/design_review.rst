@@ -31,7 +31,8 @@ First review
      - With a flat divider both poles lie below crossover and the margin stays near 25 degrees.
      - blocks phase_margin
      - Divider shaped to a high-frequency ratio c of 0.05 (C_top 1 pF, C_bottom 19 pF on 12 MOhm),
-       its zero at 80 kHz below the lowest crossover of 0.26 MHz.
+       its zero at 80 kHz below the lowest crossover of 0.26 MHz; C_HP 1.25 pF and R_HP 13.2 kOhm
+       from the C_HP sweep (``doc/compensation.md``).
      - loop bench, row phase_margin at three loads and five corners; ``scripts/compensation.tcl``
        and its tests
    * - R3
@@ -42,10 +43,12 @@ First review
        floor reaches all three inputs and cancels in the pair; the model still counts a floor.
      - loop bench; the floor cases of ``tests/test_compensation.tcl``
    * - R4
-     - Divider shaping turns VREF to VOUT into a lead of 1/c, so VOUT runs to VIN at wake-up.
+     - Divider shaping gives VREF to VOUT a high-frequency gain of 1/c, so VOUT runs to VIN at wake-up.
      - blocks wake_time
-     - C_bottom returns to the soft-start node, so VOUT follows VREF with a lag, never a lead.
-       The replica of the first plan was dropped.
+     - C_bottom returns to the soft-start node, so VOUT follows VREF with a lag and never runs ahead of it.
+       The replica of the first plan was dropped. A divider hold in ``ldo_ref`` shorts FB to
+       the soft-start node until the pair conducts, so the lag that FB gathers while VOUT is
+       still at 0 V is not removed 20 times over (``doc/failures/wake-overshoot.md``).
      - wake bench, row wake_peak; psrr bench, row vref_gain_10k
    * - R5
      - Single voltage injection misreads the margin with tens of pF on the sense side.
@@ -111,7 +114,8 @@ Second review
      - The replica of the divider's pole and zero delays the REF ramp by tens of microseconds,
        and VOUT then runs towards VIN.
      - blocks wake_time
-     - Replica dropped; C_bottom returns to the soft-start node.
+     - Replica dropped; C_bottom returns to the soft-start node, and the divider hold keeps FB
+       on it until the pair conducts.
      - wake bench, rows wake_time and wake_peak (VOUT peak at most 1.32 V)
    * - S2
      - A PG tap on the shaped divider lags VOUT by tens of microseconds, at wake-up and on loss

@@ -32,7 +32,7 @@ if {![regexp $pattern $ea]} {
     exit 2
 }
 
-puts [format "%8s %10s %10s %10s" c_hp_pf pm_10u pm_200u pm_2m]
+puts [format "%8s %8s %10s %10s %10s" c_hp_pf side_um pm_10u pm_200u pm_2m]
 foreach value $values {
     set folder [file join $work $value]
     file delete -force $folder
@@ -42,7 +42,12 @@ foreach value $values {
     foreach file [glob [file join $root spice *.sp]] {
         file copy $file [file join $folder spice]
     }
-    set side [format %.2f [expr {sqrt($value * 1e-12 / $farad_per_um2) * 1e6}]]
+    set side [format %.2f [expr {sqrt($value * 1e-12 / $farad_per_um2)}]]
+    set drawn [expr {$side * $side * $farad_per_um2 * 1e12}]
+    if {abs($drawn - $value) > 0.01 * $value} {
+        puts stderr "chp_sweep: a ${side} um square gives $drawn pF, not $value pF"
+        exit 1
+    }
     set handle [open [file join $folder spice ldo_ea.sp] w]
     puts -nonewline $handle [regsub $pattern $ea "\\1 w=${side}u l=${side}u"]
     close $handle
@@ -52,7 +57,7 @@ foreach value $values {
     file mkdir [file join $folder build seq]
 
     # Run each load
-    set row [list $value]
+    set row [list $value $side]
     foreach load $loads {
         set run [file join $folder run_$load]
         file mkdir $run
@@ -82,6 +87,6 @@ foreach value $values {
         lappend row $margin
         cd $root
     }
-    puts [format "%8s %10s %10s %10s" {*}$row]
+    puts [format "%8s %8s %10s %10s %10s" {*}$row]
     flush stdout
 }

@@ -33,8 +33,8 @@ XMO GATE DIODE VIN VIN sg13_hv_pmos w=2u l=4u ng=1
 * one unit matches XMREF; long L for gain at GATE
 
 * high-pass feedback
-XCHP CP VSENSE cap_cmim w=25.8u l=25.8u
-* 1 pF; R_HP C_HP of 13 ns
+XCHP CP VSENSE cap_cmim w=28.87u l=28.87u
+* 1.25 pF; R_HP C_HP of 16.5 ns, from the C_HP sweep
 XRHP CP VREFH VSS rsil w=0.5u l=960u b=0
 * 13 kOhm returns CP to the reference for its bias
 

@@ -1,6 +1,6 @@
 * ldo_ref soft-start reference
 
-.subckt ldo_ref VREF PD_H PD_HB VREFS VSS
+.subckt ldo_ref VREF PD_H PD_HB VREFS FB NBIAS VIN VSS
 
 * input switch, open in power-down
 XMSW VREF PD_HB REFIN VSS sg13_hv_nmos w=10u l=0.45u ng=2
@@ -18,8 +18,30 @@ XCS4 VREFS VSS cap_cmim w=182.6u l=182.6u
 * reset in power-down
 XMRST VREFS PD_H VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
+* divider hold: FB shorted to VREFS while VREFS is below the error amplifier's input range
+* Until the input pair conducts VOUT stays at 0 V, and FB would lag VREFS by its share of
+* C_top and by what R_top and R_bottom drain; the loop would then remove that lag at the
+* divider's high-frequency ratio, 20 times over, and overshoot. The switch keeps the lag at
+* zero and opens below the point where the pair conducts, so VOUT then rises from 0 V.
+XMHB1 HB1 NBIAS HB2 VSS sg13_hv_nmos w=2u l=4u ng=1
+XMHB2 HB2 NBIAS VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+* two bias units in series: about 250 nA
+XMHP HB1 HB1 VIN VIN sg13_hv_pmos w=2u l=4u ng=1
+* diode of the pull-up mirror
+XMHU HOLD HB1 VIN VIN sg13_hv_pmos w=1u l=4u ng=1
+* half of the diode: about 125 nA pulls HOLD up while VREFS is low
+XMHS HOLD VREFS VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1
+* the same device type as the pair's inputs at five times their current density: HOLD falls
+* when VREFS passes the inputs' gate voltage, under the pair's start by the tail's drain voltage
+XMHR HOLD PD_H VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+* keeps HOLD low in power-down, when the bias is off
+XMHSW FB HOLD VREFS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+* the switch: a few kOhm with HOLD at VIN, under 1 fF on FB, no current with HOLD low
+
 * wire loads
 XCW1 REFIN VSS cparasitic c=5f
 XCW2 VREFS VSS cparasitic c=20f
+XCW3 HOLD VSS cparasitic c=3f
+XCW4 HB1 VSS cparasitic c=3f
 
 .ends ldo_ref

@@ -23,9 +23,9 @@ XLOAD_EN bias_en_h 0 cparasitic c=10f
 * Device under test
 XBIAS ibias bias_en_h nbias vin 0 ldo_bias
 
-* Gate line with 14 unit loads and the wire
+* Gate line with its 16 unit loads (12 in ldo_ea, 2 in ldo_pgood, 2 in ldo_ref) and the wire
 VDRAIN drain 0 0.5
-XUNITS drain nbias 0 0 sg13_hv_nmos w=2u l=4u m=13
+XUNITS drain nbias 0 0 sg13_hv_nmos w=2u l=4u m=15
 XWIRE nbias 0 cparasitic c=20f
 
 * Probe unit at the tail headroom

@@ -31,13 +31,11 @@ XWIRE_NBIAS nbias 0 cparasitic c=20f
 * Output voltage: power-down at 1.2 V, then a slow ramp down and up
 VOUT vout 0 pwl(0 1.2 30u 1.2 130u 0.95 230u 1.25)
 
-* Divider string, 12 MOhm
-XR1 vout pgf 0 rhigh w=0.5u l=171.03u
-XR2 pgf pgr 0 rhigh w=0.5u l=250.78u
-XR3 pgr fb 0 rhigh w=0.5u l=254.54u
-XR4 fb 0 0 rhigh w=0.5u l=3381.8u
-XWIRE_PGF pgf 0 cparasitic c=10f
-XWIRE_PGR pgr 0 cparasitic c=10f
+* The power-good string of ldo_pass on VOUT, with the pass device off and the divider's
+* C_bottom returned to a 1.0 V source in place of VREFS
+.include ../../spice/ldo_pass.sp
+VREFH vrefh 0 1.0
+XPASS vin vout vout fb pgr pgf vrefh 0 vin vin 0 ldo_pass
 
 * Device under test
 XPGOOD pgr pgf vref nbias bias_en_h cmp vin_pgood vddd 0 ldo_pgood

@@ -30,22 +30,23 @@ the OpenROAD flow of the sequencer, the drawn core and the planted faults are no
 ## Results
 
 Figures are the worst over the five corners of the locked limits (tt; ss at 2.7 V, -40 and
-125 C; ff at 3.6 V, -40 and 125 C) from `signoff run signoff/notaf_ldo.toml` on the schematic
+125 C; ff at 3.6 V, -40 and 125 C) from the run of `signoff run signoff/notaf_ldo.toml` of
+2026-12-25 on the schematic
 (transistors with junction areas and estimated wire loads; the sequencer as kit cells at
 transistor level). No layout is extracted yet. The datasheet, `doc/datasheet.md`, gives each
 corner.
 
 | Row | Specification | Worst figure | View |
 |---|---|---|---|
-| VOUT, 10 uA to 2 mA, 2.7 to 3.6 V, 10 mismatch samples | 1.152 to 1.248 V | RESULT_VOUT | schematic |
-| Phase margin at 10 uA, 200 uA, 2 mA (Tian injection) | at least 45 deg | RESULT_PM | schematic |
-| Undershoot, 10 uA to 1 mA in 5 us | at most 100 mV | RESULT_UNDER | schematic |
-| Wake-up at 1 mA, EN to VOUT within 2 % and PGOOD high | at most 30 us | RESULT_WAKE | schematic, logic in cells |
-| VIN current peak during wake-up | at most 10 mA | RESULT_INRUSH | schematic, logic in cells |
-| PSRR at 1 kHz, 1 mA | at least 40 dB | RESULT_PSRR1K | schematic |
-| PSRR at 10 kHz, 1 mA (stretch) | at least 40 dB | RESULT_PSRR10K | schematic |
-| Quiescent current at 10 uA and 1 mA, tt | at most 12 uA | RESULT_IQ | schematic |
-| Power-down VIN current at 125 C | at most 1 uA | RESULT_PD | schematic, logic in cells |
+| VOUT, 10 uA to 2 mA, 2.7 to 3.6 V, 10 mismatch samples | 1.152 to 1.248 V | 1.187 to 1.212 V (ss_hot, ff_hot) | schematic |
+| Phase margin at 10 uA, 200 uA, 2 mA (Tian injection) | at least 45 deg | 57.1 deg (ff_cold, 10 uA) | schematic |
+| Undershoot, 10 uA to 1 mA in 5 us | at most 100 mV | 76.0 mV (ff_hot) | schematic |
+| Wake-up at 1 mA, EN to VOUT within 2 % and PGOOD high | at most 30 us | 21.0 us (ss_cold) | schematic, logic in cells |
+| VIN current peak during wake-up | at most 10 mA | 1.01 mA (ff_cold) | schematic, logic in cells |
+| PSRR at 1 kHz, 1 mA | at least 40 dB | 57.4 dB (ss_hot) | schematic |
+| PSRR at 10 kHz, 1 mA (stretch) | at least 40 dB | 49.9 dB (ss_cold) | schematic |
+| Quiescent current at 10 uA and 1 mA, tt | at most 12 uA | 7.01 uA (10 uA load) | schematic |
+| Power-down VIN current at 125 C | at most 1 uA | 0.028 uA (ff_hot) | schematic, logic in cells |
 | Wake-up model against transistors | within 15 % | not built | model |
 
 ## Use
@@ -71,7 +72,8 @@ While you work on one bench, run it at one corner:
 make sim BENCH=wake CORNER=tt
 ```
 
-`make chp-sweep` repeats the loop bench over C_HP at tt, and `make plots` draws the curves in
+`make compensation` runs the loop model (`doc/compensation.md`), `make chp-sweep` repeats the
+loop bench over C_HP at tt, and `make plots` draws the curves in
 `doc/img/` from tt runs.
 
 The kit's DRC rules LU.b (substrate ties within 20 um of N+ outside a well) and the wide-metal

@@ -1,4 +1,4 @@
-# Lead from VREF to VOUT with two soft-start nodes
+# VREF to VOUT peaking with two soft-start nodes
 
 The first ldo_ref had one RC for the REF input (300 kOhm into 10 pF) and another for the
 return of R_HP and C_bottom (5 kOhm into 200 pF). The psrr bench read a VREF to VOUT gain of
