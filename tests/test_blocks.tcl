@@ -1,25 +1,13 @@
 # Block bench measurement tests
 source [file join [file dirname [info script]] lib check.tcl]
+source [file join [file dirname [info script]] lib ngspice.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 set scratch [file join $root build tests blocks]
 file delete -force $scratch
 file mkdir $scratch
-
-# Make the ngspice start-up file
-if {![file exists [file join $root build sim .spiceinit]]} {
-    puts "writing build/sim/.spiceinit"
-    exec make -C $root spiceinit
-}
-set env(SPICE_USERINIT_DIR) [file join $root build sim]
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+use_spiceinit
 
 # Take a bench's measurement lines
 # These are the .control lines after its tran line, and any top-level .meas line.
@@ -66,45 +54,6 @@ proc splice {case bench} {
     return $deck
 }
 
-# Run ngspice and collect its figures and complaints
-# A failed meas leaves the let and echo lines that use it running, so every
-# error, warning or failed line counts against the whole run.
-proc simulate {case deck} {
-    set folder [file join $::scratch $case]
-    file mkdir $folder
-    cd $folder
-    set start [clock milliseconds]
-    set status [catch {exec ngspice -b $deck 2>@1} output options]
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    cd $::root
-    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-        error "ngspice did not start: $output"
-    }
-    regsub {\n?child process exited abnormally$} $output "" output
-    set handle [open [file join $folder ngspice.log] w]
-    puts $handle $output
-    close $handle
-
-    set figures {}
-    set complaints {}
-    foreach line [split $output \n] {
-        if {[regexp {^(Circuit|Reset re-loads circuit):} $line]} {
-            continue
-        }
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line - name value]} {
-            dict lappend figures [string tolower $name] $value
-        }
-        if {[regexp -nocase {error|fail|warning|no such|undefined|invalid|abort|cannot} $line]} {
-            lappend complaints [string trim $line]
-        }
-    }
-    if {$status} {
-        lappend complaints "ngspice exited with an error"
-    }
-    puts [format "    %-26s %5.2f s, %d figures, %d complaints" $case $seconds [dict size $figures] [llength $complaints]]
-    dict create figures $figures complaints $complaints
-}
-
 # Prepare and run one case, keeping a setup error for its checks
 proc run_case {case bench} {
     if {[catch {simulate $case [splice $case $bench]} run]} {
@@ -112,29 +61,6 @@ proc run_case {case bench} {
         return [dict create setup $run]
     }
     return $run
-}
-
-# Return every value printed under a name
-# Complaints and a failed value make it an error.
-proc readings {run name} {
-    if {[dict exists $run setup]} {
-        error "could not run: [dict get $run setup]"
-    }
-    set complaints [dict get $run complaints]
-    if {[llength $complaints]} {
-        set worst [lsearch -inline -regexp -nocase $complaints {error|fail}]
-        error "ngspice complained: [expr {$worst ne "" ? $worst : [lindex $complaints 0]}]"
-    }
-    if {![dict exists $run figures $name]} {
-        error "no $name printed"
-    }
-    set values [dict get $run figures $name]
-    foreach value $values {
-        if {![string is double -strict $value]} {
-            error "$name = $value"
-        }
-    }
-    return $values
 }
 
 # Compare every printed value of a figure with its known answer

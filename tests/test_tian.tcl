@@ -1,5 +1,6 @@
 # Tian measurement tests
 source [file join [file dirname [info script]] lib check.tcl]
+source [file join [file dirname [info script]] lib ngspice.tcl]
 source [file join [file dirname [info script]] .. scripts tian.tcl]
 
 set root [pwd]
@@ -8,29 +9,7 @@ set scratch [file join $root build tests tian]
 file delete -force $scratch
 file mkdir $scratch
 
-# Make the ngspice start-up file
-if {![file exists [file join $root build sim .spiceinit]]} {
-    puts "writing build/sim/.spiceinit"
-    exec make -C $root spiceinit
-}
-
-# Read .param values from a deck
-proc deck_parameters {path} {
-    set scale {meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set values {}
-    foreach {- name number suffix} [regexp -all -inline -nocase {([a-z0-9_]+)=([0-9.eE+-]+)(meg|[kmunpf])?} \
-            [join [regexp -all -inline -line {^\.param .*$} $text] " "]] {
-        set value [expr {double($number)}]
-        if {$suffix ne ""} {
-            set value [expr {$value * [dict get $scale [string tolower $suffix]]}]
-        }
-        dict set values $name $value
-    }
-    return $values
-}
+use_spiceinit
 
 # Compute the exact margin of the deck's loop
 # The network side loads stage two, so its pole is 1/((r2 || rs)(c2 + cs)).
@@ -67,12 +46,11 @@ proc measure {folder} {
 }
 
 # Simulate one deck
-proc simulate {name} {
+proc run_deck {name} {
     set folder [file join $::scratch $name]
     file mkdir $folder
     set deck [file join $::root tests cases tian_$name.sp]
     puts "running ngspice on tests/cases/tian_$name.sp"
-    set ::env(SPICE_USERINIT_DIR) [file join $::root build sim]
     cd $folder
     set status [catch {exec ngspice -b $deck > ngspice.log 2>@1} message]
     cd $::root
@@ -92,7 +70,7 @@ proc voltage_reading {folder} {
 # Measure the simulated loops
 set margins {}
 foreach name {two_pole resistive swapped} {
-    if {[catch {simulate $name} folder]} {
+    if {[catch {run_deck $name} folder]} {
         fail tian_$name $folder
         continue
     }

@@ -53,8 +53,8 @@ error amplifier's input pair conducts, and VOUT then rises from below its target
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Unit |
 |---|---|---|---|---|---|---|---|
-| VOUT at which CMP rises (93 %) | 1.104 to 1.128 | 1.121 | 1.121 | 1.120 | 1.120 | 1.121 | V |
-| VOUT at which CMP falls (87 %) | 1.032 to 1.056 | 1.041 | 1.041 | 1.041 | 1.042 | 1.042 | V |
+| VOUT at which CMP rises (93 %), through the power-good string | 1.104 to 1.128 | 1.1203 | 1.1202 | 1.1196 | 1.1198 | 1.1204 | V |
+| VOUT at which CMP falls (87 %), through the power-good string | 1.032 to 1.056 | 1.0414 | 1.0411 | 1.0405 | 1.0416 | 1.0423 | V |
 | CMP fall after 20 mV of overdrive | at most 1 | 0.42 | 0.34 | 0.40 | 0.48 | 0.41 | us |
 | Slowest level-shifter edge | at most 20 | 3.5 | 4.2 | 6.7 | 3.8 | 2.3 | ns |
 | NBIAS settled within 2 % after enable, 16 unit loads | at most 1 | 0.70 | 0.67 | 0.85 | 0.80 | 0.62 | us |
