@@ -17,6 +17,7 @@ VDDD VDDD 0 {vddd}
 VCLK CLKSRC 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
 RCLK CLKSRC CLK 1k
 CCLK CLK 0 1p
+* the clock pin's wire and the driver's output: 1 ns with the 1 kOhm source, under the 5 ns edge
 VRSTN RSTNSRC 0 {vddd}
 RRSTN RSTNSRC RSTN 1k
 VEN ENSRC 0 pwl(0 0 5u 0 5.005u {vddd})

@@ -47,9 +47,12 @@ First review
      - blocks wake_time
      - C_bottom returns to the soft-start node, so VOUT follows VREF with a lag and never runs ahead of it.
        The replica of the first plan was dropped. A divider hold in ``ldo_ref`` shorts FB to
-       the soft-start node until the pair conducts, so the lag that FB gathers while VOUT is
-       still at 0 V is not removed 20 times over (``doc/failures/wake-overshoot.md``).
-     - wake bench, row wake_peak; psrr bench, row vref_gain_10k
+       the soft-start node until just before the pair conducts, so the lag that FB gathers
+       while VOUT is still at 0 V is not removed 20 times over
+       (``doc/failures/wake-overshoot.md``).
+     - wake bench, row wake_peak; psrr bench, row vref_gain_10k; hold bench, rows
+       hold_release (opens at least 30 mV of VREFS before the pair's tail reaches a tenth of
+       its current) and hold_open
    * - R5
      - Single voltage injection misreads the margin with tens of pF on the sense side.
      - blocks phase_margin
@@ -115,8 +118,9 @@ Second review
        and VOUT then runs towards VIN.
      - blocks wake_time
      - Replica dropped; C_bottom returns to the soft-start node, and the divider hold keeps FB
-       on it until the pair conducts.
-     - wake bench, rows wake_time and wake_peak (VOUT peak at most 1.32 V)
+       on it until just before the pair conducts.
+     - wake bench, rows wake_time and wake_peak (VOUT peak at most 1.32 V); hold bench, rows
+       hold_release and hold_open
    * - S2
      - A PG tap on the shaped divider lags VOUT by tens of microseconds, at wake-up and on loss
        of regulation.

@@ -21,20 +21,22 @@ XMRST VREFS PD_H VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 * divider hold: FB shorted to VREFS while VREFS is below the error amplifier's input range
 * Until the input pair conducts VOUT stays at 0 V, and FB would lag VREFS by its share of
 * C_top and by what R_top and R_bottom drain; the loop would then remove that lag at the
-* divider's high-frequency ratio, 20 times over, and overshoot. The switch keeps the lag at
-* zero and opens below the point where the pair conducts, so VOUT then rises from 0 V.
+* divider's high-frequency ratio, 20 times over, and overshoot. The switch keeps the lag near
+* zero and opens just before the pair conducts, so VOUT then rises from 0 V.
 XMHB1 HB1 NBIAS HB2 VSS sg13_hv_nmos w=2u l=4u ng=1
 XMHB2 HB2 NBIAS VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 * two bias units in series: about 250 nA
 XMHP HB1 HB1 VIN VIN sg13_hv_pmos w=2u l=4u ng=1
 * diode of the pull-up mirror
-XMHU HOLD HB1 VIN VIN sg13_hv_pmos w=1u l=4u ng=1
-* half of the diode: about 125 nA pulls HOLD up while VREFS is low
-XMHS HOLD VREFS VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1
-* the same device type as the pair's inputs at five times their current density: HOLD falls
-* when VREFS passes the inputs' gate voltage, under the pair's start by the tail's drain voltage
-XMHR HOLD PD_H VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-* keeps HOLD low in power-down, when the bias is off
+XMHU HOLD HB1 VIN VIN sg13_hv_pmos w=0.5u l=8u ng=1
+* an eighth of the diode: about 30 nA keeps HOLD up while VREFS is low
+XMHS HOLD VREFS VSS VSS sg13_hv_nmos w=40u l=2u ng=4
+* the inputs' device type and length at about 1/100 of their current density: HOLD falls
+* 65 to 135 mV of VREFS before the pair's tail reaches a tenth of its current, at every corner
+* (DC sweep of VREF against the pair, recorded in doc/failures/wake-overshoot.md)
+XMHR HOLD PD_HB VIN VIN sg13_hv_pmos w=0.5u l=0.45u ng=1
+* holds HOLD at VIN in power-down, when the bias is off, so the switch is already closed when
+* the soft start begins; FB and VREFS are both at 0 V then, and nothing flows
 XMHSW FB HOLD VREFS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 * the switch: a few kOhm with HOLD at VIN, under 1 fF on FB, no current with HOLD low
 

@@ -10,7 +10,7 @@ file mkdir $scratch
 use_spiceinit
 
 # Take a bench's measurement lines
-# These are the .control lines after its tran line, and any top-level .meas line.
+# These are the .control lines after its analysis line (tran or dc), and any top-level .meas line.
 proc measurement_lines {bench} {
     set lines [split [read_text $bench] \n]
     set control {}
@@ -21,26 +21,26 @@ proc measurement_lines {bench} {
             error "[file tail $bench] has no .endc"
         }
         set block [lrange $lines $start+1 $end-1]
-        set at [lsearch -regexp $block {^\s*tran\s}]
+        set at [lsearch -regexp $block {^\s*(tran|dc)\s}]
         if {$at >= 0} {
             set control [lrange $block $at+1 end]
         }
     }
     set meas [lsearch -all -inline -regexp -nocase $lines {^\s*\.meas(ure)?\s}]
     if {![llength [lsearch -all -not -regexp $control {^\s*(\*.*)?$}]] && ![llength $meas]} {
-        error "[file tail $bench] has no measurement after a tran line"
+        error "[file tail $bench] has no measurement after an analysis line"
     }
     dict create control $control meas $meas
 }
 
 # Write a case deck with a bench's measurement lines
-# The .control lines go after the case's own tran line, any .meas line before its .control.
+# The .control lines go after the case's own analysis line, any .meas line before its .control.
 proc splice {case bench} {
     set lines [split [read_text [file join $::cases blocks_$case.sp]] \n]
     set control [lsearch -regexp $lines {^\s*\.control\s*$}]
-    set at [expr {$control < 0 ? -1 : [lsearch -start $control -regexp $lines {^\s*tran\s}]}]
+    set at [expr {$control < 0 ? -1 : [lsearch -start $control -regexp $lines {^\s*(tran|dc)\s}]}]
     if {$at < 0} {
-        error "blocks_$case.sp has no tran line in a .control block"
+        error "blocks_$case.sp has no tran or dc line in a .control block"
     }
     set measurement [measurement_lines [file join $::root benches blocks $bench.sp]]
     set lines [linsert $lines $at+1 {*}[dict get $measurement control]]
@@ -237,5 +237,31 @@ set run [run_case lvlshift_short_run lvlshift]
 must_fail lvlshift_short_run_bias_en_h $run lost_bias_en_h_v
 must_fail lvlshift_short_run_pd_h $run lost_pd_h_v
 must_fail lvlshift_short_run_pd_hb $run lost_pd_hb_v
+
+# Check the divider hold measurements
+# The tail reaches a tenth of its 6 uA at 0.42 V of VREFS; HOLD falls through half of VIN
+# at 0.35 V, at 0.50 V, or at 0.30 V and again, for good, at 0.45 V.
+puts "running the measurement lines of blocks/hold.sp"
+foreach {case pair hold} {known 0.42 0.35 late 0.42 0.50 chatter 0.42 0.45 tail_dip 0.42 0.35} {
+    set run [run_case hold_$case hold]
+    check hold_${case}_pair $run v_pair $pair 1e-4
+    check hold_${case}_hold $run v_hold $hold 1e-4
+    check hold_${case}_margin $run hold_margin_mv [expr {($pair - $hold) * 1000}] 0.1
+    check hold_${case}_on $run hold_on_v 3.3 1e-4
+    check hold_${case}_off $run hold_off_v 0.0 1e-4
+    check hold_${case}_itail $run itail_full_ua 6.0 1e-3
+}
+# Inputs that must give no figure: the case and the figures it must lose
+foreach {case figures} {
+    stuck     {hold_margin_mv}
+    no_vinea  {hold_margin_mv itail_full_ua}
+    no_hold   {hold_margin_mv}
+    short_run {hold_margin_mv hold_off_v}
+} {
+    set run [run_case hold_$case hold]
+    foreach figure $figures {
+        must_fail hold_${case}_$figure $run $figure
+    }
+}
 
 done

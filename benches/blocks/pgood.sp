@@ -28,13 +28,17 @@ VDRAIN drain 0 0.5
 XTAIL drain nbias 0 0 sg13_hv_nmos w=2u l=4u m=12
 XWIRE_NBIAS nbias 0 cparasitic c=20f
 
-* Output voltage: power-down at 1.2 V, then a slow ramp down and up
-VOUT vout 0 pwl(0 1.2 30u 1.2 130u 0.95 230u 1.25)
+* Output voltage: power-down at 1.2 V, then a slow ramp down and up, through the 1 Ohm of the
+* VSENSE wire
+VOUT vout_source 0 pwl(0 1.2 30u 1.2 130u 0.95 230u 1.25)
+RVOUT vout_source vout 1
 
 * The power-good string of ldo_pass on VOUT, with the pass device off and the divider's
-* C_bottom returned to a 1.0 V source in place of VREFS
+* C_bottom returned to a 1.0 V source, through the resistance that feeds VREFS
 .include ../../spice/ldo_pass.sp
-VREFH vrefh 0 1.0
+VREFH vrefh_source 0 1.0
+RVREFH vrefh_source vrefh 15k
+* the soft-start node's source: VREF's 10 kOhm and the 5 kOhm soft-start resistor
 XPASS vin vout vout fb pgr pgf vrefh 0 vin vin 0 ldo_pass
 
 * Device under test

@@ -2,7 +2,7 @@
 
 notaf_ldo is an output-capacitorless 1.2 V low-dropout regulator for the always-on domain of a
 sensor-node chip on IHP SG13G2. It regulates VOUT from a VIN of 2.7 to 3.6 V into 200 pF of
-on-chip decoupling for loads of 10 uA to 2 mA, and draws about 7 uA of quiescent current.
+on-chip decoupling for loads of 10 uA to 2 mA, and draws about 6.9 uA of quiescent current.
 It is compensated by active feedback instead of a Miller capacitor: a high-pass copy of VOUT
 drives a third input device of the error amplifier, so the pass device's gate stays a light node
 and the loop is stable at every load without an external capacitor. A small sequencer on VDDD
@@ -41,12 +41,12 @@ corner.
 | VOUT, 10 uA to 2 mA, 2.7 to 3.6 V, 10 mismatch samples | 1.152 to 1.248 V | 1.187 to 1.212 V (ss_hot, ff_hot) | schematic |
 | Phase margin at 10 uA, 200 uA, 2 mA (Tian injection) | at least 45 deg | 57.1 deg (ff_cold, 10 uA) | schematic |
 | Undershoot, 10 uA to 1 mA in 5 us | at most 100 mV | 76.0 mV (ff_hot) | schematic |
-| Wake-up at 1 mA, EN to VOUT within 2 % and PGOOD high | at most 30 us | 21.0 us (ss_cold) | schematic, logic in cells |
-| VIN current peak during wake-up | at most 10 mA | 1.01 mA (ff_cold) | schematic, logic in cells |
+| Wake-up at 1 mA, EN to VOUT within 2 % and PGOOD high | at most 30 us | 18.6 us (ss_cold) | schematic, logic in cells |
+| VIN current peak during wake-up | at most 10 mA | 1.01 mA (ff_hot) | schematic, logic in cells |
 | PSRR at 1 kHz, 1 mA | at least 40 dB | 57.4 dB (ss_hot) | schematic |
 | PSRR at 10 kHz, 1 mA (stretch) | at least 40 dB | 49.9 dB (ss_cold) | schematic |
-| Quiescent current at 10 uA and 1 mA, tt | at most 12 uA | 7.01 uA (10 uA load) | schematic |
-| Power-down VIN current at 125 C | at most 1 uA | 0.028 uA (ff_hot) | schematic, logic in cells |
+| Quiescent current at 10 uA and 1 mA, tt | at most 12 uA | 6.85 uA (10 uA load) | schematic |
+| Power-down VIN current at 125 C | at most 1 uA | 0.029 uA (ff_hot) | schematic, logic in cells |
 | Wake-up model against transistors | within 15 % | not built | model |
 
 ## Use

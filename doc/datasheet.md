@@ -5,7 +5,7 @@ Output-capacitorless 1.2 V low-dropout regulator, IHP SG13G2, first cut.
 Every figure below is from the schematic: transistors of the kit with junction areas and
 estimated wire loads, the sequencer as kit cells at transistor level, no layout extracted.
 They come from one run of `signoff run signoff/notaf_ldo.toml` (the run of 2026-12-25 that
-ends SIGNOFF OPEN with 21 of 26 specification items met; the five open items are the parts not
+ends SIGNOFF OPEN with 23 of 28 specification items met; the five open items are the parts not
 built yet). No figure here comes from the real-number model, which is not built yet.
 
 Corners are those of the locked limits: tt at 3.3 V and 27 C; ss_cold and ss_hot at 2.7 V and
@@ -32,22 +32,22 @@ cap_cmim at VOUT, VSENSE joined to VOUT through 1 Ohm; CLK 1 MHz; logic inputs t
 | PSRR at 1 kHz, 1 mA | at least 40 | 68.5 | 58.6 | 57.4 | 75.8 | 76.1 | dB |
 | PSRR at 10 kHz, 1 mA (stretch) | at least 40 | 71.6 | 49.9 | 50.8 | 76.9 | 70.1 | dB |
 | VREF to VOUT gain at 10 kHz (own row) | at most 3 | 1.41 | 1.34 | 1.33 | 1.44 | 1.45 | dB |
-| Quiescent current at 10 uA | at most 12 | 7.01 | | | | | uA |
-| Quiescent current at 1 mA | at most 12 | 6.94 | | | | | uA |
+| Quiescent current at 10 uA | at most 12 | 6.85 | | | | | uA |
+| Quiescent current at 1 mA | at most 12 | 6.85 | | | | | uA |
 
 ## Wake-up and power-down
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Unit |
 |---|---|---|---|---|---|---|---|
-| Wake-up, EN to VOUT within 2 % and PGOOD high, 1 mA | at most 30 | 15.5 | 21.0 | 16.7 | 12.8 | 14.5 | us |
-| VIN current peak during wake-up | at most 10 | 1.005 | 1.004 | 1.004 | 1.006 | 1.009 | mA |
+| Wake-up, EN to VOUT within 2 % and PGOOD high, 1 mA | at most 30 | 14.5 | 18.6 | 16.3 | 12.9 | 12.8 | us |
+| VIN current peak during wake-up | at most 10 | 1.005 | 1.004 | 1.004 | 1.006 | 1.006 | mA |
 | VOUT at the end of the wake-up run | 1.152 to 1.248 | 1.1979 | 1.1973 | 1.1969 | 1.1980 | 1.1983 | V |
 | VOUT peak during wake-up (own row) | at most 1.32 | 1.198 | 1.197 | 1.197 | 1.198 | 1.198 | V |
-| Power-down VIN current, 125 C | at most 1 | 0.018 | 0.008 | 0.008 | 0.028 | 0.028 | uA |
-| Power-down VIN current with VDDD at 0 V, 125 C (own row) | at most 1 | 0.003 | 0.001 | 0.001 | 0.007 | 0.007 | uA |
+| Power-down VIN current, 125 C | at most 1 | 0.018 | 0.008 | 0.008 | 0.029 | 0.029 | uA |
+| Power-down VIN current with VDDD at 0 V, 125 C (own row) | at most 1 | 0.003 | 0.001 | 0.001 | 0.008 | 0.008 | uA |
 
-VOUT does not overshoot at wake-up: the divider hold keeps FB on the soft-start node until the
-error amplifier's input pair conducts, and VOUT then rises from below its target.
+VOUT does not overshoot at wake-up: the divider hold keeps FB on the soft-start node until just
+before the error amplifier's input pair conducts, and VOUT then rises from below its target.
 
 ## Blocks (own rows)
 
@@ -58,6 +58,8 @@ error amplifier's input pair conducts, and VOUT then rises from below its target
 | CMP fall after 20 mV of overdrive | at most 1 | 0.42 | 0.34 | 0.40 | 0.48 | 0.41 | us |
 | Slowest level-shifter edge | at most 20 | 3.5 | 4.2 | 6.7 | 3.8 | 2.3 | ns |
 | NBIAS settled within 2 % after enable, 16 unit loads | at most 1 | 0.70 | 0.67 | 0.85 | 0.80 | 0.62 | us |
+| Divider hold opens before the pair's tail reaches a tenth of its current, in VREFS | at least 30 | 90 | 69 | 131 | 127 | 66 | mV |
+| Hold switch's gate with VREFS at 1.0 V | at most 300 | 0.033 | 0.040 | 0.040 | 0.031 | 0.026 | mV |
 
 ## Curves
 

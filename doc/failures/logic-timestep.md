@@ -11,7 +11,7 @@ node of the clock source (1 kOhm into 100 fF, 0.1 ns) rang from step to step.
 Fix: every node gets 1 TOhm to ground (`rshunt`) and the whole-circuit transients take at
 most 10 ns a step. The wake and pd benches keep the configuration's gear steps, with a
 truncation tolerance of 1, 50 iterations a step and absolute tolerances of 0.1 nA and 10 uV,
-and the clock pin carries 1 pF, the load of a short wire and an input pad's driver, which with
-the 1 kOhm source still gives a 5 ns edge. Two trials at ss_cold on the same deck: gear with
+and the clock pin carries 1 pF for its wire and its driver's output; with the 1 kOhm source
+that is a 1 ns time constant under the source's 5 ns edge. Two trials at ss_cold on the same deck: gear with
 the tighter step control alone passed, and trapezoidal steps with the 1 pF clock load alone
 passed; both changes are kept. A 60 us wake run takes about 200 s of CPU at the slow corners.

@@ -12,10 +12,21 @@ pair turns on, the loop removes that lag through the divider's high-frequency ra
 VOUT runs about 20 times the lag above its target before R_top (2 us with C_top) pulls it back.
 
 Fix, first attempt: a divider hold in `ldo_ref` shorts FB to VREFS while VREFS is below the
-pair's input range. Its detector is the inputs' own device type at five times their current
-density, so it opens under the pair's start at every corner, and the loop then finds FB at
-VREFS with VOUT at 0 V: VOUT rises from below its target with the divider's 2 us and never
-above it. In regulation VREFS is 1.0 V and the switch stays open; it costs about 375 nA.
+pair's input range, so that the loop finds FB at VREFS with VOUT at 0 V and VOUT rises from
+below its target with the divider's 2 us. The wake peak fell to 1.198 V at every corner. A
+later review of the saved waveforms at ss_cold showed that this first detector (0.5 um by 4 um
+at five times the inputs' current density, 125 nA of pull-up) opened only at 0.82 V of VREFS,
+after the pair conducted; the peak was met only because VOUT drifted up slowly while the loop
+was held. A DC sweep of VREF against the pair (now `benches/blocks/hold.sp`) gave, for that
+detector, openings 0.17 to 0.25 V after the pair's tail reached a tenth of its current.
 
-Result (schematic, same command): VOUT peak 1.198 V at the worst corner (ff_cold), wake-up time
-20.97 us at ss_cold against 30 us (it was 15.4 us), VIN peak 1.01 mA. The row is met.
+Fix, second attempt: the detector is 40 um by 2 um (the inputs' length, about 1/100 of their
+current density) against 30 nA of pull-up. It opens 66 to 131 mV of VREFS before the pair's
+tail reaches a tenth of its current (hold bench, five corners, schematic). With 30 nA the
+pull-up alone took about 1 us to raise HOLD, and at ff_hot VREFS passed the trip point first,
+so HOLD is now held at VIN in power-down by a PMOS on PD_HB and is high when the soft start
+begins. In regulation VREFS is 1.0 V and HOLD sits at tens of uV, so the switch stays open.
+
+Result (schematic, `signoff sim signoff/notaf_ldo.toml wake pd` at the five corners): VOUT
+peak 1.198 V at the worst corner (ff_cold), wake-up time 18.6 us at ss_cold against 30 us,
+VIN peak 1.01 mA. The rows wake_peak, hold_release and hold_open are met.
