@@ -35,6 +35,9 @@ cap_cmim at VOUT, VSENSE joined to VOUT through 1 Ohm; CLK 1 MHz; logic inputs t
 | Quiescent current at 10 uA | at most 12 | 6.85 | | | | | uA |
 | Quiescent current at 1 mA | at most 12 | 6.85 | | | | | uA |
 
+Nine of the 600 operating points behind the VOUT rows converged only by ngspice's transient
+fallback; `doc/failures/operating-point.md` says what was read of them.
+
 ## Wake-up and power-down
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Unit |

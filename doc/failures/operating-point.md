@@ -14,3 +14,12 @@ current at 1.2 V and give the bistable nodes a start point in `benches/nodeset.i
 node also gets 1 TOhm to ground (`rshunt`), which is negligible against the 100 nA currents of
 the design. The iq bench and the whole-circuit benches start from zero supplies, so they need
 no start point, and the wake bench shows that the circuit reaches the enabled state itself.
+
+Still open: in the run of `signoff run signoff/notaf_ldo.toml` of 2026-12-25 (schematic), 9 of
+the dc bench's 600 operating points (one in each of nine of its 150 runs, at ff_cold, ss_cold
+and tt, at the 200 uA, 1 mA or 2 mA load) converged only by ngspice's transient fallback after
+gmin and source stepping failed, and the sign-off tool notes that a node may then float or be
+unsettled. Read from those nine logs: in each run VOUT falls steadily with load over all four
+loads (for example 1.2009, 1.1983, 1.1946 and 1.1915 V at tt, 3.3 V, sample 1, where the
+200 uA point took the fallback), so no figure of the row stands out as a wrong state. Which
+node defeats the stepping was not looked into.
