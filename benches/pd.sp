@@ -37,6 +37,9 @@ XCLB VOUTB 0 cap_cmim w=365.2u l=365.2u
 CPGOODB PGOODB 0 10f
 CFAULTB FAULTB 0 10f
 
+* Start both outputs at 1.2 V, so that each run shows the discharge before its current is read
+.ic v(VOUT)=1.2 v(VSENSE)=1.2 v(VOUTB)=1.2 v(VSENSEB)=1.2
+
 .tran 20n 21u 0 10n
 .include measure/pd.inc
 

@@ -12,7 +12,7 @@ XMPU GATE PD_HB VIN VIN sg13_hv_pmos w=1u l=0.45u ng=1
 
 * VOUT discharge
 XRDIS VOUT DIS VSS rppd w=1u l=19u b=0
-* 5 kOhm limits the discharge current to 0.7 mA
+* 5 kOhm: 0.24 mA from 1.2 V, and under 0.8 mA even with VOUT at VIN; 1 us into 200 pF
 XMDIS DIS PD_H VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * feedback divider, FB at 5/6 of VSENSE

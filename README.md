@@ -30,8 +30,8 @@ the OpenROAD flow of the sequencer, the drawn core and the planted faults are no
 ## Results
 
 Figures are the worst over the five corners of the locked limits (tt; ss at 2.7 V, -40 and
-125 C; ff at 3.6 V, -40 and 125 C) from the run of `signoff run signoff/notaf_ldo.toml` of
-2026-12-25 on the schematic
+125 C; ff at 3.6 V, -40 and 125 C) from the run of `signoff run signoff/notaf_ldo.toml` that
+ended on 2026-12-25 at 13:46 UTC, on the schematic
 (transistors with junction areas and estimated wire loads; the sequencer as kit cells at
 transistor level). No layout is extracted yet. The datasheet, `doc/datasheet.md`, gives each
 corner.

@@ -4,14 +4,16 @@ Output-capacitorless 1.2 V low-dropout regulator, IHP SG13G2, first cut.
 
 Every figure below is from the schematic: transistors of the kit with junction areas and
 estimated wire loads, the sequencer as kit cells at transistor level, no layout extracted.
-They come from one run of `signoff run signoff/notaf_ldo.toml` (the run of 2026-12-25 that
-ends SIGNOFF OPEN with 23 of 28 specification items met; the five open items are the parts not
-built yet). No figure here comes from the real-number model, which is not built yet.
+They come from one run of `signoff run signoff/notaf_ldo.toml`, the run that ended on
+2026-12-25 at 13:46 UTC with SIGNOFF OPEN and 26 of 31 specification items met; the five open
+items are the parts not built yet. No figure here comes from the real-number model, which is not built yet.
 
 Corners are those of the locked limits: tt at 3.3 V and 27 C; ss_cold and ss_hot at 2.7 V and
 -40 C and 125 C; ff_hot and ff_cold at 3.6 V and 125 C and -40 C; resistor and capacitor
 corners follow the MOS corner. VDDD is 1.2 V at tt, 1.08 V at ss and 1.32 V at ff. The power-
-down bench runs at 125 C at every MOS corner.
+down bench runs at 125 C at every MOS corner, so ss_cold and ss_hot give the same power-down
+figures, as do ff_hot and ff_cold. It starts with VOUT at 1.2 V and EN low, so the discharge
+runs before the current is read.
 
 ## Conditions
 
@@ -48,6 +50,7 @@ fallback; `doc/failures/operating-point.md` says what was read of them.
 | VOUT peak during wake-up (own row) | at most 1.32 | 1.198 | 1.197 | 1.197 | 1.198 | 1.198 | V |
 | Power-down VIN current, 125 C | at most 1 | 0.018 | 0.008 | 0.008 | 0.029 | 0.029 | uA |
 | Power-down VIN current with VDDD at 0 V, 125 C (own row) | at most 1 | 0.003 | 0.001 | 0.001 | 0.008 | 0.008 | uA |
+| VOUT 15 to 20 us into power-down from 1.2 V, 125 C (own row) | at most 60 | 0.015 | 0.060 | 0.060 | 0.027 | 0.027 | mV |
 
 VOUT does not overshoot at wake-up: the divider hold keeps FB on the soft-start node until just
 before the error amplifier's input pair conducts, and VOUT then rises from below its target.
@@ -59,6 +62,8 @@ before the error amplifier's input pair conducts, and VOUT then rises from below
 | VOUT at which CMP rises (93 %), through the power-good string | 1.104 to 1.128 | 1.1203 | 1.1202 | 1.1196 | 1.1198 | 1.1204 | V |
 | VOUT at which CMP falls (87 %), through the power-good string | 1.032 to 1.056 | 1.0414 | 1.0411 | 1.0405 | 1.0416 | 1.0423 | V |
 | CMP fall after 20 mV of overdrive | at most 1 | 0.42 | 0.34 | 0.40 | 0.48 | 0.41 | us |
+| CMP edges as VOUT ramps slowly down and up through both thresholds | exactly 2 | 2 | 2 | 2 | 2 | 2 | |
+| CMP while the bias is off | at most 100 | 0.00001 | 0.000002 | 0.00004 | 0.0002 | 0.00003 | mV |
 | Slowest level-shifter edge | at most 20 | 3.5 | 4.2 | 6.7 | 3.8 | 2.3 | ns |
 | NBIAS settled within 2 % after enable, 16 unit loads | at most 1 | 0.70 | 0.67 | 0.85 | 0.80 | 0.62 | us |
 | Divider hold opens before the pair's tail reaches a tenth of its current, in VREFS | at least 30 | 90 | 69 | 131 | 127 | 66 | mV |

@@ -1,6 +1,6 @@
 # Time step at clock edges in the whole-circuit runs
 
-The first wake run stopped at a clock edge with "timestep too small" (at the node vref, and
+The first wake runs on the schematic stopped at a clock edge with "timestep too small" (at the node vref, and
 with looser tolerances at the node clk). Later, after the divider hold went in, the ss_cold
 wake run stopped again at the clock edge at 17.5 us, at the node clk, with trapezoidal steps.
 
@@ -14,4 +14,5 @@ truncation tolerance of 1, 50 iterations a step and absolute tolerances of 0.1 n
 and the clock pin carries 1 pF for its wire and its driver's output; with the 1 kOhm source
 that is a 1 ns time constant under the source's 5 ns edge. Two trials at ss_cold on the same deck: gear with
 the tighter step control alone passed, and trapezoidal steps with the 1 pF clock load alone
-passed; both changes are kept. A 60 us wake run takes about 200 s of CPU at the slow corners.
+passed; both changes are kept. A 60 us wake run takes about 200 s of CPU at ss_cold (202 s of user time for
+`signoff sim signoff/notaf_ldo.toml wake --corner ss_cold` on the schematic, 2026-12-25).

@@ -2,7 +2,7 @@
 
 With ldo_pgood in the core, ngspice's operating point failed or settled in a wrong state: the
 dc bench read VOUT of 0.4 mV or NaN at some loads, and the psrr bench read 87 dB because VOUT
-sat in power-down.
+sat in power-down (schematic, working runs whose output was not kept).
 
 Cause: the level-shifter latches and the comparator's self-steered hysteresis are bistable
 loops, and gmin and source stepping cannot choose a state. With a current-source load,
@@ -15,7 +15,8 @@ node also gets 1 TOhm to ground (`rshunt`), which is negligible against the 100 
 the design. The iq bench and the whole-circuit benches start from zero supplies, so they need
 no start point, and the wake bench shows that the circuit reaches the enabled state itself.
 
-Still open: in the run of `signoff run signoff/notaf_ldo.toml` of 2026-12-25 (schematic), 9 of
+Still open: in the run of `signoff run signoff/notaf_ldo.toml` that the datasheet gives
+(schematic, ended 2026-12-25 13:46 UTC), and in the run before it, 9 of
 the dc bench's 600 operating points (one in each of nine of its 150 runs, at ff_cold, ss_cold
 and tt, at the 200 uA, 1 mA or 2 mA load) converged only by ngspice's transient fallback after
 gmin and source stepping failed, and the sign-off tool notes that a node may then float or be
