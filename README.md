@@ -2,8 +2,8 @@
 
 notaf_ldo is an output-capacitorless 1.2 V low-dropout regulator for the always-on domain of a
 sensor-node chip on IHP SG13G2. It regulates VOUT from a VIN of 2.7 to 3.6 V into 200 pF of
-on-chip decoupling for loads of 10 uA to 2 mA, and draws about 6.9 uA of quiescent current.
-It is compensated by active feedback instead of a Miller capacitor: a high-pass copy of VOUT
+on-chip decoupling for loads of 10 uA to 2 mA, and draws about 6.9 uA of quiescent current
+at tt (schematic, from the run that the results table names). It is compensated by active feedback instead of a Miller capacitor: a high-pass copy of VOUT
 drives a third input device of the error amplifier, so the pass device's gate stays a light node
 and the loop is stable at every load without an external capacitor. A small sequencer on VDDD
 wakes it up, reports PGOOD and raises FAULT when regulation is lost.
