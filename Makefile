@@ -1,13 +1,15 @@
 # notaf_ldo build, benches and tests
 
 SHELL := /bin/bash
+.SECONDEXPANSION:
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 CONFIG := signoff/notaf_ldo.toml
 BENCH ?= wake
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all setup build seq spiceinit sim test signoff compensation chp-sweep plots clean
+.PHONY: all setup build seq spiceinit layout sim test signoff compensation chp-sweep plots crossings clean
 
 all: build
 
@@ -15,13 +17,23 @@ all: build
 setup:
 	bash scripts/setup.sh
 
-build: seq spiceinit
+build: seq spiceinit layout
 
 # Sequencer: synthesis and its transistor-level netlist
 seq: build/seq/ldo_seq.sp
 build/seq/ldo_seq.sp: rtl/ldo_seq.sv scripts/synth_seq.tcl scripts/seq_netlist.tcl
 	yosys -q -c scripts/synth_seq.tcl
 	tclsh scripts/seq_netlist.tcl
+
+# Drawn core: each script writes its cell and the generated devices into build/layout/CELL/
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+layout: $(foreach cell,$(LAYOUT_CELLS),build/layout/$(cell)/$(cell).mag)
+build/layout/%.mag: layout/$$(notdir $$*).tcl
+	rm -rf build/layout/$(notdir $*)
+	mkdir -p build/layout/$(notdir $*)
+	cd build/layout/$(notdir $*) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$(notdir $*).tcl </dev/null
+	test -f $@
 
 # ngspice start-up file for hand runs
 spiceinit: build/sim/.spiceinit
@@ -48,6 +60,10 @@ compensation:
 # Loop margin over C_HP at tt, recorded in doc/compensation.md
 chp-sweep: build
 	tclsh scripts/chp_sweep.tcl
+
+# Every block's shortest bench at the crossing corners, outside CI, recorded in doc/crossings.md
+crossings: build
+	tclsh scripts/crossings.tcl
 
 # Datasheet plots from tt runs
 plots: build

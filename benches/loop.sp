@@ -11,7 +11,8 @@ VEN ENSRC 0 {vddd}
 REN ENSRC BIAS_EN 1k
 RPD PD 0 1k
 
-XDUT VIN 0 VDDD VREF IBIAS BIAS_EN PD VOUT VSENSE CMP ldo_core
+XDUT VIN 0 VDDD VREF IBIAS BIAS_EN PD VOUT VSENSE CMP VIN_OK ldo_core
+CVIN_OK VIN_OK 0 5f
 RLOAD VOUT 0 {1.2/iload}
 CCMP CMP 0 5f
 

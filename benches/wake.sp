@@ -2,7 +2,7 @@
 
 .include fixture.inc
 .include ../spice/ldo_top.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * The logic cells' clock edges are solved with the configuration's gear steps, a tight
 * truncation control (trtol 1), more iterations a step and absolute tolerances of 0.1 nA

@@ -4,6 +4,7 @@ module ldo_seq (
     input  logic CLK,
     input  logic EN,
     input  logic RSTN,
+    input  logic VIN_OK,
     input  logic CMP,
     output logic BIAS_EN,
     output logic PD,
@@ -12,14 +13,14 @@ module ldo_seq (
 );
 
     // Combine the resets
-    // One AND of two pins has no reconvergent path, so it cannot glitch
-    // while only one input moves. A runt pulse that resets some registers
-    // and not others is cleared by GOOD and PGOOD both depending on active.
+    // One AND of three pins has no reconvergent path, so it cannot glitch
+    // while only one input moves. VIN_OK low holds OFF as EN low does.
+    // A runt pulse that resets some registers and not others is cleared by GOOD and PGOOD both depending on active.
     // Release is safe because, apart from the first flop of each
     // synchroniser, every register sees its reset value at D until
     // enable_sync rises.
     logic reset_n;
-    assign reset_n = EN & RSTN;
+    assign reset_n = EN & RSTN & VIN_OK;
 
     logic enable_meta, enable_sync;
     logic compare_meta, compare_sync;

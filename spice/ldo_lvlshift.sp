@@ -1,5 +1,5 @@
-* Level shifters and VDDD detector
-.subckt ldo_lvlshift BIAS_EN PD BIAS_EN_H PD_H PD_HB VIN VDDD VSS
+* Level shifters, VDDD detector and VIN lockout
+.subckt ldo_lvlshift BIAS_EN PD BIAS_EN_H PD_H PD_HB VIN_OK VREF IBIAS VIN VDDD VSS
 
 * Invert inputs on VDDD
 XBIAS_INVP BIAS_EN_B BIAS_EN VDDD VDDD sg13_lv_pmos w=1u l=0.13u
@@ -14,28 +14,34 @@ XWIRE_BIAS_EN_B BIAS_EN_B VSS cparasitic c=3f
 XWIRE_PD_B PD_B VSS cparasitic c=3f
 
 * Bias enable latch
-XBIAS_SET BIAS_LATCH_B BIAS_EN VSS VSS sg13_hv_nmos w=4u l=0.5u
+XBIAS_SET BIAS_LATCH_B BIAS_EN BIAS_COMMON VSS sg13_hv_nmos w=4u l=0.5u
 * with 1.08 V of gate drive it must beat the latch PMOS at 3.6 V
-XBIAS_RESET BIAS_LATCH BIAS_EN_B VSS VSS sg13_hv_nmos w=4u l=0.5u
+XBIAS_RESET BIAS_LATCH BIAS_EN_B BIAS_COMMON VSS sg13_hv_nmos w=4u l=0.5u
 * same as the set side
+XBIAS_GATE BIAS_COMMON ENABLE VSS VSS sg13_hv_nmos w=8u l=0.5u
+* full VIN gate drive: tens of mV in series with the set side
 XBIAS_LOAD BIAS_LATCH BIAS_LATCH_B VIN VIN sg13_hv_pmos w=0.3u l=2u
 * weak: a fraction of the pull-down current at the slow cold corner
 XBIAS_LOAD_B BIAS_LATCH_B BIAS_LATCH VIN VIN sg13_hv_pmos w=0.3u l=2u
 * same as the other side
 XWIRE_BIAS_LATCH BIAS_LATCH VSS cparasitic c=3f
 XWIRE_BIAS_LATCH_B BIAS_LATCH_B VSS cparasitic c=3f
+XWIRE_BIAS_COMMON BIAS_COMMON VSS cparasitic c=2f
 
 * Power-down latch
-XPD_SET PD_LATCH_B PD VSS VSS sg13_hv_nmos w=4u l=0.5u
+XPD_SET PD_LATCH_B PD PD_COMMON VSS sg13_hv_nmos w=4u l=0.5u
 * with 1.08 V of gate drive it must beat the latch PMOS at 3.6 V
-XPD_RESET PD_LATCH PD_B VSS VSS sg13_hv_nmos w=4u l=0.5u
+XPD_RESET PD_LATCH PD_B PD_COMMON VSS sg13_hv_nmos w=4u l=0.5u
 * same as the set side
+XPD_GATE PD_COMMON ENABLE VSS VSS sg13_hv_nmos w=8u l=0.5u
+* full VIN gate drive: tens of mV in series with the set side
 XPD_LOAD PD_LATCH PD_LATCH_B VIN VIN sg13_hv_pmos w=0.3u l=2u
 * weak: a fraction of the pull-down current at the slow cold corner
 XPD_LOAD_B PD_LATCH_B PD_LATCH VIN VIN sg13_hv_pmos w=0.3u l=2u
 * same as the other side
 XWIRE_PD_LATCH PD_LATCH VSS cparasitic c=3f
 XWIRE_PD_LATCH_B PD_LATCH_B VSS cparasitic c=3f
+XWIRE_PD_COMMON PD_COMMON VSS cparasitic c=2f
 
 * Sense VDDD
 * The pull-up is a 500 um long PMOS stack with its gates on VDDD. It passes a few tens of nA while VDDD
@@ -56,22 +62,141 @@ XDET_SENSE DET VDDD VSS VSS sg13_hv_nmos w=0.3u l=10u
 XWIRE_DET DET VSS cparasitic c=3f
 
 * Buffer detector
-XDET_INV1P DET_B DET VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XDET_INVP DET_B DET VIN VIN sg13_hv_pmos w=0.5u l=0.5u
 * light load on the weak detector node
-XDET_INV1N DET_B DET VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XDET_INVN DET_B DET VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 * light load on the weak detector node
-XDET_INV2P FORCE DET_B VIN VIN sg13_hv_pmos w=1u l=0.5u
-* drives three override gates
-XDET_INV2N FORCE DET_B VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-* drives three override gates
 XWIRE_DET_B DET_B VSS cparasitic c=3f
-XWIRE_FORCE FORCE VSS cparasitic c=5f
 
-* Override without VDDD
+* Divide VIN
+* 11 units above the tap and 7 below it, 1.45 MOhm a unit, so VREF meets the tap at 18/7 of VREF
+* (2.571 V). Once VIN is valid the bottom switch opens and adds 0.857 units below the tap, which
+* moves the threshold down to 2.400 V.
+XDIV_TOP VIN TAP_DETECT VSS rhigh w=0.5u l=3136u b=0
+* 7 units, 0.13 uA at 3.3 V: TAP_DETECT at 0.61 of VIN
+XDIV_UPPER TAP_DETECT TAP VSS rhigh w=0.5u l=1792u b=0
+* 4 units
+XDIV_LOWER TAP DIV_BOTTOM VSS rhigh w=0.5u l=3136u b=0
+* 7 units
+XDIV_HYSTERESIS DIV_BOTTOM VSS VSS rhigh w=0.5u l=384u b=0
+* 0.857 units
+XWIRE_TAP_DETECT TAP_DETECT VSS cparasitic c=3f
+XWIRE_TAP TAP VSS cparasitic c=3f
+XWIRE_DIV_BOTTOM DIV_BOTTOM VSS cparasitic c=3f
+
+* Switch hysteresis
+* Shorting the bottom segment rather than switching the comparator between taps leaves the input
+* on the divider through every transition, so it never floats while the decision flips.
+XHYSTERESIS DIV_BOTTOM LOCKOUT_H VSS VSS sg13_hv_nmos w=2u l=0.5u
+* a few kOhm against 26 MOhm: about 1 mV on the rising threshold
+
+* Compare tap with VREF
+XTAIL TAIL IBIAS VSS VSS sg13_hv_nmos w=2u l=16u
+* a quarter of the IBIAS unit: 125 nA
+XINPUT_REF1 MIRROR VREF TAIL VSS sg13_hv_nmos w=4u l=4u
+XINPUT_REF2 MIRROR VREF TAIL VSS sg13_hv_nmos w=4u l=4u
+* weak inversion, 32 um2 for about 2 mV of offset at the tap
+XINPUT_TAP1 COMPARE TAP TAIL VSS sg13_hv_nmos w=4u l=4u
+XINPUT_TAP2 COMPARE TAP TAIL VSS sg13_hv_nmos w=4u l=4u
+* matches the reference side; halves cross-coupled in the layout
+XMIRROR_DIODE MIRROR MIRROR VIN VIN sg13_hv_pmos w=1u l=16u
+* strong inversion, so its offset reaches the input divided by about three
+XMIRROR_OUT COMPARE MIRROR VIN VIN sg13_hv_pmos w=1u l=16u
+* matches the diode
+XWIRE_TAIL TAIL VSS cparasitic c=3f
+XWIRE_MIRROR MIRROR VSS cparasitic c=3f
+XWIRE_COMPARE COMPARE VSS cparasitic c=3f
+
+* Amplify decision
+* Below the tap's threshold COMPARE follows VIN and the sink holds ABOVE low, also while VIN is too
+* low for the rest of the stage to work, because the sink is fed from the IBIAS pin.
+XGAIN ABOVE COMPARE VIN VIN sg13_hv_pmos w=1u l=4u
+* at balance it would pass four times the sink current
+XGAIN_SINK ABOVE IBIAS VSS VSS sg13_hv_nmos w=1u l=16u
+* an eighth of the IBIAS unit: 62 nA, only while VIN is above the tap's threshold
+XWIRE_ABOVE ABOVE VSS cparasitic c=3f
+
+* Sense VIN presence
+* The PMOS turns on once 0.39 of VIN exceeds its threshold, 0.9 to 1.8 V of VIN over the corners.
+* Below that the sink, fed from the IBIAS pin, holds VIN_PRESENT low.
+XPRESENT_SENSE VIN_PRESENT TAP_DETECT VIN VIN sg13_hv_pmos w=1u l=1u
+* strong once VIN is well above its trip point, so VIN_PRESENT sits at VIN
+XPRESENT_SINK VIN_PRESENT IBIAS VSS VSS sg13_hv_nmos w=0.5u l=32u
+* about 1/32 of the IBIAS unit: 15 nA
+XWIRE_VIN_PRESENT VIN_PRESENT VSS cparasitic c=3f
+
+* Sense VREF presence
+* The sense device matches the bias sink with its gate on VREF, so it takes over from the half-current
+* load once VREF comes within about 10 mV of the IBIAS diode voltage (0.6 to 0.8 V). Its current is
+* limited to the sink's, so REF_ABSENT falls slowly and the comparator, which needs about a
+* microsecond to turn round when VREF appears, decides before the detector lets it through.
+XPBIAS_DIODE PBIAS PBIAS VIN VIN sg13_hv_pmos w=1u l=4u
+* PMOS reference for the load
+XPBIAS_SINK PBIAS IBIAS VSS VSS sg13_hv_nmos w=0.5u l=32u
+* about 1/32 of the IBIAS unit: 15 nA
+XREF_LOAD REF_ABSENT PBIAS VIN VIN sg13_hv_pmos w=1u l=8u
+* half the reference: 7.5 nA
+XREF_SENSE REF_ABSENT VREF REF_LIMIT VSS sg13_hv_nmos w=0.5u l=32u
+* same as the bias sink
+XREF_LIMIT REF_LIMIT IBIAS VSS VSS sg13_hv_nmos w=0.5u l=32u
+* 15 nA at most, so 7.5 nA discharges the delay capacitor
+XREF_DELAY REF_ABSENT VSS cap_cmim w=10u l=10u
+* 0.15 pF: 20 to 40 us from VIN down to the inverter's threshold
+XWIRE_PBIAS PBIAS VSS cparasitic c=3f
+XWIRE_REF_LIMIT REF_LIMIT VSS cparasitic c=2f
+
+* Combine conditions
+XREF_OKP REF_OK REF_ABSENT VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XREF_OKN REF_OK REF_ABSENT VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+* minimum inverter
+XLOCKOUT_P1 LOCKOUT_H ABOVE VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XLOCKOUT_P2 LOCKOUT_H VIN_PRESENT VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XLOCKOUT_P3 LOCKOUT_H REF_OK VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XLOCKOUT_N1 LOCKOUT_H ABOVE LOCKOUT_1 VSS sg13_hv_nmos w=1u l=0.5u
+XLOCKOUT_N2 LOCKOUT_1 VIN_PRESENT LOCKOUT_2 VSS sg13_hv_nmos w=1u l=0.5u
+XLOCKOUT_N3 LOCKOUT_2 REF_OK VSS VSS sg13_hv_nmos w=1u l=0.5u
+* three-input NAND, light loads
+XVALID_P VALID_H LOCKOUT_H VIN VIN sg13_hv_pmos w=1u l=0.5u
+XVALID_N VALID_H LOCKOUT_H VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+* drives the VDDD follower and the force gate
+XWIRE_REF_OK REF_OK VSS cparasitic c=3f
+XWIRE_LOCKOUT_H LOCKOUT_H VSS cparasitic c=5f
+XWIRE_VALID_H VALID_H VSS cparasitic c=5f
+
+* Force power-down without VDDD or a valid VIN
+XFORCE_P1 FORCE DET_B VIN VIN sg13_hv_pmos w=1u l=0.5u
+XFORCE_P2 FORCE VALID_H VIN VIN sg13_hv_pmos w=1u l=0.5u
+XFORCE_N1 FORCE DET_B FORCE_1 VSS sg13_hv_nmos w=1u l=0.5u
+XFORCE_N2 FORCE_1 VALID_H VSS VSS sg13_hv_nmos w=1u l=0.5u
+* two-input NAND driving two override gates and the inverter
+XENABLE_P ENABLE FORCE VIN VIN sg13_hv_pmos w=2u l=0.5u
+XENABLE_N ENABLE FORCE VSS VSS sg13_hv_nmos w=1u l=0.5u
+* drives the two latch gates
+XWIRE_FORCE FORCE VSS cparasitic c=5f
+XWIRE_ENABLE ENABLE VSS cparasitic c=5f
 XBIAS_FORCE BIAS_LATCH FORCE VSS VSS sg13_hv_nmos w=1u l=0.5u
 * clears the bias enable, full VIN gate drive
 XPD_FORCE PD_LATCH_B FORCE VSS VSS sg13_hv_nmos w=1u l=0.5u
 * sets power-down, full VIN gate drive
+
+* Pass VIN_OK to VDDD
+* A VIN-domain node is undefined while VIN is low, so the VDDD side defaults to low: the follower can
+* only raise SENSE_VDDD while VALID_H is high, and the leak holds it low when VIN is absent.
+XOK_FOLLOW VDDD VALID_H SENSE_VDDD VSS sg13_hv_nmos w=1u l=0.5u
+* VALID_H at 2.35 V or more passes the whole of VDDD
+XOK_CLEAR SENSE_VDDD LOCKOUT_H VSS VSS sg13_hv_nmos w=1u l=0.5u
+* clears VIN_OK as soon as the lockout trips
+XOK_LEAK SENSE_VDDD VDDD VSS VSS sg13_hv_nmos w=0.3u l=400u
+* about 10 nA from VDDD while VIN_OK is high; one device, because the inner nodes of a stack of
+* four stalled the transient operating point of the regulator benches
+XOK_INV1P VIN_OK_B SENSE_VDDD VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u
+XOK_INV1N VIN_OK_B SENSE_VDDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* minimum inverter on VDDD
+XOK_INV2P VIN_OK VIN_OK_B VDDD VDDD sg13_lv_pmos w=1u l=0.13u
+XOK_INV2N VIN_OK VIN_OK_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* drives the sequencer and the comparator's output stage
+XWIRE_SENSE_VDDD SENSE_VDDD VSS cparasitic c=3f
+XWIRE_VIN_OK_B VIN_OK_B VSS cparasitic c=2f
 
 * Drive outputs
 XBIAS_OUTP BIAS_EN_H BIAS_LATCH_B VIN VIN sg13_hv_pmos w=1u l=0.5u

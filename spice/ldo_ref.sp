@@ -1,6 +1,6 @@
 * ldo_ref soft-start reference
 
-.subckt ldo_ref VREF PD_H PD_HB VREFS FB NBIAS VIN VSS
+.subckt ldo_ref VREF PD_H PD_HB VREFS FB HOLD VIN VSS
 
 * input switch, open in power-down
 XMSW VREF PD_HB REFIN VSS sg13_hv_nmos w=10u l=0.45u ng=2
@@ -23,13 +23,7 @@ XMRST VREFS PD_H VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 * C_top and by what R_top and R_bottom drain; the loop would then remove that lag at the
 * divider's high-frequency ratio, 20 times over, and overshoot. The switch keeps the lag near
 * zero and opens just before the pair conducts, so VOUT then rises from 0 V.
-XMHB1 HB1 NBIAS HB2 VSS sg13_hv_nmos w=2u l=4u ng=1
-XMHB2 HB2 NBIAS VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-* two bias units in series: about 250 nA
-XMHP HB1 HB1 VIN VIN sg13_hv_pmos w=2u l=4u ng=1
-* diode of the pull-up mirror
-XMHU HOLD HB1 VIN VIN sg13_hv_pmos w=0.5u l=8u ng=1
-* an eighth of the diode: about 30 nA keeps HOLD up while VREFS is low
+* HOLD is pulled up by about 30 nA from a cascoded output of ldo_bias while VREFS is low.
 XMHS HOLD VREFS VSS VSS sg13_hv_nmos w=40u l=2u ng=4
 * the inputs' device type and length at about 1/100 of their current density: HOLD falls
 * 65 to 135 mV of VREFS before the pair's tail reaches a tenth of its current, at every corner
@@ -44,6 +38,5 @@ XMHSW FB HOLD VREFS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XCW1 REFIN VSS cparasitic c=5f
 XCW2 VREFS VSS cparasitic c=20f
 XCW3 HOLD VSS cparasitic c=3f
-XCW4 HB1 VSS cparasitic c=3f
 
 .ends ldo_ref

@@ -116,56 +116,59 @@ proc fails_or_near {case run name want tolerance} {
 }
 
 # Check the bias measurements
-# Both decks settle at 0.6 V and 500 nA after an overshoot and a dip, in
-# opposite orders, and the last entry into the 2 % band sets each time.
+# In one deck the amplifier's probe settles last, after an overshoot and a dip, and its mirror
+# has the least margin; in the other the comparator's probe settles last, after a dip, and the
+# hold cascode has the least margin. The last entry into the 2 % band sets each time. Every
+# fixture device sits at 0.4 V source-gate with its bulk on its source, where the kit's model
+# gives a saturation voltage of 101.2 mV at tt, so the margin is the least source-drain
+# voltage less that.
 puts "running the measurement lines of blocks/bias.sp"
-foreach {order nbias_entry unit_entry} {overshoot_first 7.9 7.4 dip_first 8.14 8.1} {
+foreach {order entry least_drop} {ea_last 7.4 0.4 pg_last 8.14 0.5} {
     set run [run_case bias_$order bias]
-    check bias_${order}_nbias $run nbias_v 0.6 1e-4
-    check bias_${order}_nbias_settle $run nbias_settle_us [expr {$nbias_entry - 5}] 0.005
-    check bias_${order}_iunit $run iunit_na 500.0 0.1
-    check bias_${order}_iunit_settle $run iunit_settle_us [expr {$unit_entry - 5}] 0.005
+    check bias_${order}_iea $run iea_na 500.0 0.1
+    check bias_${order}_ipg $run ipg_na 250.0 0.1
+    check bias_${order}_ihold $run ihold_na 30.0 0.1
+    check bias_${order}_settle $run iunit_settle_us [expr {$entry - 5}] 0.005
+    check bias_${order}_margin $run margin_mv [expr {$least_drop * 1000 - 101.2}] 2
     check bias_${order}_vpin_pd $run vpin_pd_v 0.1 0.001
     check bias_${order}_iq $run iq_ua 5.0 0.01
     check bias_${order}_ipd $run ipd_ua 0.3 0.001
 }
 
-# NBIAS leaves its band at 9.917 us and the unit current at 9.915 us, so
-# neither has settled and an earlier entry must not count.
-set run [run_case bias_drift bias]
-fails_or_above bias_drift_nbias_settle $run nbias_settle_us [expr {9.917 - 5}]
-fails_or_above bias_drift_iunit_settle $run iunit_settle_us [expr {9.915 - 5}]
+# The amplifier's probe leaves its band at 9.915 us, so it has not settled and an earlier
+# entry must not count.
+fails_or_above bias_drift_settle [run_case bias_drift bias] iunit_settle_us [expr {9.915 - 5}]
 
 set run [run_case bias_no_vin bias]
 must_fail bias_no_vin_iq $run iq_ua
 must_fail bias_no_vin_ipd $run ipd_ua
+must_fail bias_no_vin_margin $run margin_mv
 set run [run_case bias_no_probe bias]
-must_fail bias_no_probe_iunit $run iunit_na
-must_fail bias_no_probe_iunit_settle $run iunit_settle_us
-set run [run_case bias_no_nbias bias]
-must_fail bias_no_nbias_nbias $run nbias_v
-must_fail bias_no_nbias_settle $run nbias_settle_us
+must_fail bias_no_probe_iea $run iea_na
+must_fail bias_no_probe_settle $run iunit_settle_us
+must_fail bias_no_devices [run_case bias_no_devices bias] margin_mv
 must_fail bias_no_ibias [run_case bias_no_ibias bias] vpin_pd_v
 
 # A reversed probe current must not read as 500 nA.
-fails_or_near bias_probe_reversed [run_case bias_probe_reversed bias] iunit_na -500.0 0.1
+fails_or_near bias_probe_reversed [run_case bias_probe_reversed bias] iea_na -500.0 0.1
 
 # Short runs must fail, because ngspice clips a window past the stop time without a word.
 set run [run_case bias_short_run bias]
-must_fail bias_short_run_nbias $run nbias_v
-must_fail bias_short_run_iunit $run iunit_na
+must_fail bias_short_run_iea $run iea_na
+must_fail bias_short_run_margin $run margin_mv
 must_fail bias_short_run_iq $run iq_ua
 
 # Check the power-good measurements
 # VOUT falls 2.5 mV/us from 1.2 V at 30 us and rises 3 mV/us from 0.95 V at
 # 130 us. CMP_STEP and CMP cross 0.66 V at the times in each deck.
 puts "running the measurement lines of blocks/pgood.sp"
-foreach {order ready fall rise ramp_fall ramp_rise edges bumps} {
-    fall_chatter 5.8 10.5 21.2 92 185 4 {0.15 0.4}
-    rise_chatter 5.6 11.3 20.4 90 180 6 {0.4 0.15}
+foreach {order ready fall rise ramp_fall ramp_rise edges bumps nok_bump} {
+    fall_chatter 5.8 10.5 21.2 92 185 4 {0.15 0.4} 0.05
+    rise_chatter 5.6 11.3 20.4 90 180 6 {0.4 0.15} 0.08
 } {
     set run [run_case pgood_$order pgood]
     check pgood_${order}_cmp_pd $run cmp_pd_v [::tcl::mathfunc::max {*}$bumps] 0.001
+    check pgood_${order}_cmp_nok $run cmp_nok_v $nok_bump 0.001
     check pgood_${order}_ready $run t_ready_us [expr {$ready - 5}] 0.005
     check pgood_${order}_resp_fall $run t_resp_fall_us [expr {$fall - 10}] 0.005
     check pgood_${order}_resp_rise $run t_resp_rise_us [expr {$rise - 20}] 0.005
@@ -188,6 +191,7 @@ must_fail pgood_no_vin_ipd $run ipd_ua
 must_fail pgood_no_vddd [run_case pgood_no_vddd pgood] iq_vddd_ua
 set run [run_case pgood_no_cmp pgood]
 must_fail pgood_no_cmp_pd $run cmp_pd_v
+must_fail pgood_no_cmp_nok $run cmp_nok_v
 must_fail pgood_no_cmp_vth_fall $run vth_fall_v
 must_fail pgood_no_cmp_edges $run ramp_edges
 set run [run_case pgood_no_cmp_step pgood]
@@ -261,6 +265,46 @@ foreach {case figures} {
     set run [run_case hold_$case hold]
     foreach figure $figures {
         must_fail hold_${case}_$figure $run $figure
+    }
+}
+
+# Check the VIN lockout measurements
+# VIN follows the bench's ramps. VIN_OK crosses 0.6 V at 500 us (VIN 2.55 V) and 1700 us
+# (VIN 2.40 V), then 3.0 us and 1.0 us after VIN passes those levels on the steps. Its bumps
+# while VIN is below 2.35 V reach 0.3 V, in either order; a larger one above 2.35 V and one
+# after the steps begin must not count.
+puts "running the measurement lines of blocks/uvlo.sp"
+foreach order {known late_bumps} {
+    set run [run_case uvlo_$order uvlo]
+    check uvlo_${order}_rise $run uvlo_rise_v 2.55 1e-4
+    check uvlo_${order}_fall $run uvlo_fall_v 2.40 1e-4
+    check uvlo_${order}_early $run vin_ok_early_v 0.3 1e-3
+    check uvlo_${order}_noref $run noref_vin_ok_v 0.25 1e-3
+    check uvlo_${order}_rise_delay $run uvlo_rise_delay_us 3.0 0.01
+    check uvlo_${order}_fall_delay $run uvlo_fall_delay_us 1.0 0.01
+    check uvlo_${order}_i_released $run i_vin_released_ua 0.35 1e-3
+    check uvlo_${order}_i_locked $run i_vin_locked_ua 0.24 1e-3
+    check uvlo_${order}_i_noref $run i_vin_noref_ua 0.23 1e-3
+    check uvlo_${order}_i_vddd_released $run i_vddd_released_na 11.0 0.05
+    check uvlo_${order}_i_vddd_locked $run i_vddd_locked_na 0.2 0.01
+    check uvlo_${order}_released_bias_en_h $run released_bias_en_h_v 3.25 1e-3
+    check uvlo_${order}_released_pd_h $run released_pd_h_v 0.04 1e-3
+    check uvlo_${order}_locked_bias_en_h $run locked_bias_en_h_v 0.05 1e-3
+    check uvlo_${order}_locked_pd_h $run locked_pd_h_v 2.15 1e-3
+    check uvlo_${order}_locked_pd_hb $run locked_pd_hb_v 0.07 1e-3
+}
+
+# Inputs that must give no figure: the case and the figures it must lose
+foreach {case figures} {
+    no_vin_ok  {uvlo_rise_v uvlo_fall_v vin_ok_early_v uvlo_rise_delay_us}
+    no_release {uvlo_rise_v uvlo_fall_v uvlo_rise_delay_us uvlo_fall_delay_us}
+    no_vin     {i_vin_released_ua i_vin_locked_ua}
+    short_run  {uvlo_rise_v uvlo_fall_v vin_ok_early_v noref_vin_ok_v uvlo_fall_delay_us
+                i_vin_released_ua i_vddd_locked_na locked_pd_hb_v}
+} {
+    set run [run_case uvlo_$case uvlo]
+    foreach figure $figures {
+        must_fail uvlo_${case}_$figure $run $figure
     }
 }
 

@@ -3,10 +3,10 @@ ldo_ref divider hold against the error amplifier's input pair
 .include ../../spice/ldo_ref.sp
 .include ../../spice/ldo_ea.sp
 .include ../../spice/ldo_pass.sp
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=3.3 vddd=1.2
 .options method=gear reltol=1e-4 rshunt=1e12
 
@@ -21,18 +21,20 @@ VINEA vinea 0 {vdd}
 IBIAS 0 ibias 500n
 RSHUNT ibias 0 20meg
 CSOURCE ibias 0 1p
-XBIAS ibias vin nbias vin 0 ldo_bias
+XBIAS ibias vin ib_ea ib_pg hold vin 0 ldo_bias
+XPG_DIODE ib_pg ib_pg 0 0 sg13_hv_nmos w=2u l=4u
+* the comparator's diode as the load of its line
 
 * Reference swept through its 10 kOhm source, power-down released
 VREFSRC vref_source 0 0
 RREF vref_source vref 10k
-XREF vref 0 vin vrefs fb nbias vin 0 ldo_ref
+XREF vref 0 vin vrefs fb hold vin 0 ldo_ref
 
 * The divider of ldo_pass on FB with the pass device off, VOUT left to the divider
 XPASS vin vout vout fb pgr pgf vrefs 0 vin vin 0 ldo_pass
 
 * The error amplifier as the hold holds it: FB at VREFS, VSENSE still at 0 V
-XEA vrefs vrefs vrefs 0 gate nbias vinea 0 ldo_ea
+XEA vrefs vrefs vrefs 0 gate ib_ea vinea 0 ldo_ea
 XGATE gate 0 cparasitic c=90f
 
 .control
@@ -44,9 +46,9 @@ let itail = -i(vinea)
 meas dc itail_full find itail at=1.0
 let tenth = itail_full/10
 meas dc v_pair when itail=tenth rise=1
-meas dc v_hold when v(xref.hold)=half fall=last
-meas dc hold_on find v(xref.hold) at=0.1
-meas dc hold_off find v(xref.hold) at=1.0
+meas dc v_hold when v(hold)=half fall=last
+meas dc hold_on find v(hold) at=0.1
+meas dc hold_off find v(hold) at=1.0
 let hold_margin_mv = (v_pair - v_hold)*1000 + 0*run_end
 let hold_on_v = hold_on + 0*run_end
 let hold_off_v = hold_off + 0*run_end

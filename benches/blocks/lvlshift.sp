@@ -1,11 +1,10 @@
 ldo_lvlshift block testbench
-.include ../../spice/ldo_bias.sp
 .include ../../spice/ldo_lvlshift.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=3.3 vddd=1.2
 .options method=gear reltol=1e-4
 
@@ -22,15 +21,28 @@ XBUF_PD pd pd_drive vddd 0 sg13g2_buf_1
 XWIRE_BIAS_EN bias_en 0 cparasitic c=10f
 XWIRE_PD pd 0 cparasitic c=10f
 
-* Device under test
-XSHIFT bias_en pd bias_en_h pd_h pd_hb vin_shift vddd 0 ldo_lvlshift
+* Reference through its source impedance
+VREF vref_source 0 1.0
+RREF vref_source vref 10k
+CREF vref 0 1p
 
-* Bias block on the enable
+* IBIAS pin with the bias block's diode
 IBIAS 0 ibias 500n
 RSHUNT ibias 0 20meg
 CSOURCE ibias 0 1p
-XBIAS ibias bias_en_h nbias vin 0 ldo_bias
+XDIODE ibias ibias 0 0 sg13_hv_nmos w=2u l=4u
+
+* Device under test
+XSHIFT bias_en pd bias_en_h pd_h pd_hb vin_ok vref ibias vin_shift vddd 0 ldo_lvlshift
+
+* Bias block's enable buffer on BIAS_EN_H
+XLOAD_BIAS_ENP bias_en_b bias_en_h vin vin sg13_hv_pmos w=0.5u l=0.5u
+XLOAD_BIAS_ENN bias_en_b bias_en_h 0 0 sg13_hv_nmos w=0.5u l=0.5u
 XWIRE_BIAS_EN_H bias_en_h 0 cparasitic c=20f
+
+* Sequencer input on VIN_OK
+XLOAD_VIN_OK vin_ok_b vin_ok vddd 0 sg13g2_inv_1
+XWIRE_VIN_OK vin_ok 0 cparasitic c=20f
 
 * Power-down switch gates in the reference and pass blocks
 XGATE_PD_H drain_pd pd_h 0 0 sg13_hv_nmos w=10u l=2u

@@ -1,10 +1,10 @@
 ldo_pgood block testbench
 .include ../../spice/ldo_bias.sp
 .include ../../spice/ldo_pgood.sp
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=3.3 vddd=1.2
 .options method=gear reltol=1e-4
 
@@ -17,16 +17,29 @@ VDDD vddd 0 {vddd}
 VREF vref_source 0 1.0
 RREF vref_source vref 10k
 
-* Bias with the error amplifier's tail on the line
+* Bias, one block for each comparator, with the error amplifier's diode and tail and the
+* divider hold on the other lines
+VEN en_source 0 pwl(0 0 5u 0 5.005u {vdd})
+REN en_source bias_en_h 1k
+VDRAIN drain 0 0.5
+VHOLD hold 0 0.1
 IBIAS 0 ibias 500n
 RSHUNT ibias 0 20meg
 CSOURCE ibias 0 1p
-VEN en_source 0 pwl(0 0 5u 0 5.005u {vdd})
-REN en_source bias_en_h 1k
-XBIAS ibias bias_en_h nbias vin 0 ldo_bias
-VDRAIN drain 0 0.5
-XTAIL drain nbias 0 0 sg13_hv_nmos w=2u l=4u m=12
-XWIRE_NBIAS nbias 0 cparasitic c=20f
+XBIAS ibias bias_en_h ib_ea ib_pg hold vin 0 ldo_bias
+XEA_DIODE ib_ea ib_ea 0 0 sg13_hv_nmos w=2u l=4u
+XEA_TAIL drain ib_ea 0 0 sg13_hv_nmos w=2u l=4u m=12
+IBIAS_STEP 0 ibias_step 500n
+RSHUNT_STEP ibias_step 0 20meg
+CSOURCE_STEP ibias_step 0 1p
+XBIAS_STEP ibias_step bias_en_h ib_ea_step ib_pg_step hold vin 0 ldo_bias
+XEA_DIODE_STEP ib_ea_step ib_ea_step 0 0 sg13_hv_nmos w=2u l=4u
+XEA_TAIL_STEP drain ib_ea_step 0 0 sg13_hv_nmos w=2u l=4u m=12
+
+* VIN valid, but for 23 to 26 us with the bias on and VOUT at 1.2 V
+VVIN_OK vin_ok_source 0 pwl(0 {vddd} 23u {vddd} 23.005u 0 26u 0 26.005u {vddd})
+RVIN_OK vin_ok_source vin_ok 1k
+XWIRE_VIN_OK vin_ok 0 cparasitic c=10f
 
 * Output voltage: power-down at 1.2 V, then a slow ramp down and up, through the 1 Ohm of the
 * VSENSE wire
@@ -42,7 +55,7 @@ RVREFH vrefh_source vrefh 15k
 XPASS vin vout vout fb pgr pgf vrefh 0 vin vin 0 ldo_pass
 
 * Device under test
-XPGOOD pgr pgf vref nbias bias_en_h cmp vin_pgood vddd 0 ldo_pgood
+XPGOOD pgr pgf vref ib_pg bias_en_h vin_ok cmp vin_pgood vddd 0 ldo_pgood
 
 * Taps stepped to 20 mV overdrive through 1 MOhm, falling at 10 us and rising at 20 us
 VSTEP_PGR step_pgr 0 pwl(0 1.0753 10u 1.0753 10.01u 0.9168 20u 0.9168 20.01u 1.02)
@@ -51,7 +64,7 @@ RSTEP_PGR step_pgr pgr_step 1meg
 RSTEP_PGF step_pgf pgf_step 1meg
 XWIRE_PGR_STEP pgr_step 0 cparasitic c=10f
 XWIRE_PGF_STEP pgf_step 0 cparasitic c=10f
-XPGOOD_STEP pgr_step pgf_step vref nbias bias_en_h cmp_step vin vddd 0 ldo_pgood
+XPGOOD_STEP pgr_step pgf_step vref ib_pg_step bias_en_h vddd cmp_step vin vddd 0 ldo_pgood
 XLOADP_STEP cmp_step_b cmp_step vddd vddd sg13_lv_pmos w=0.3u l=0.13u
 XLOADN_STEP cmp_step_b cmp_step 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XWIRE_CMP_STEP cmp_step 0 cparasitic c=10f
@@ -62,12 +75,13 @@ XLOADN cmp_b cmp 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XWIRE_CMP cmp 0 cparasitic c=10f
 
 .control
-save v(vddd) v(vout) v(cmp) v(cmp_step) v(nbias) i(VIN_PGOOD) i(VDDD) v(pgr) v(pgf)
+save v(vddd) v(vout) v(cmp) v(cmp_step) i(VIN_PGOOD) i(VDDD) v(pgr) v(pgf)
 tran 5n 232u 0 20n
 meas tran run_end find v(vout) at=230u
 meas tran vddd_level avg v(vddd) from=1u to=2u
 let half = vddd_level/2
 meas tran cmp_pd max v(cmp) from=2u to=5u
+meas tran cmp_nok max v(cmp) from=23.2u to=25.8u
 meas tran ipd avg i(VIN_PGOOD) from=3u to=5u
 meas tran iq_high avg i(VIN_PGOOD) from=8u to=10u
 meas tran iq_low avg i(VIN_PGOOD) from=125u to=130u
@@ -113,6 +127,7 @@ let iq_low_ua = -iq_low*1e6
 let ipd_ua = -ipd*1e6
 let iq_vddd_ua = -iq_vddd*1e6
 echo "cmp_pd_v = $&cmp_pd"
+echo "cmp_nok_v = $&cmp_nok"
 echo "t_ready_us = $&t_ready_us"
 echo "t_resp_fall_us = $&t_resp_fall_us"
 echo "t_resp_rise_us = $&t_resp_rise_us"

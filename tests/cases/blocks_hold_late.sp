@@ -5,13 +5,10 @@ VIN vin 0 3.3
 VINEA vinea 0 3.3
 * tail current drawn from VINEA against VREFS
 BTAIL vinea 0 I = 6u*pwl(v(vrefs), 0,0, 0.4,0, 0.6,1, 1.1,1)
-XREF vrefs vin 0 hold_source
 
-* HOLD inside an instance XREF, as in ldo_ref
-.subckt hold_source vrefs vin vss
-BHOLD hold vss V = v(vin)*pwl(v(vrefs), 0,1, 0.49,1, 0.51,0, 1.1,0)
-RHOLD hold vss 1meg
-.ends hold_source
+* HOLD on its own node, as the port of ldo_ref
+BHOLD hold 0 V = v(vin)*pwl(v(vrefs), 0,1, 0.49,1, 0.51,0, 1.1,0)
+RHOLD hold 0 1meg
 
 * Run only, leaving the measurement to the test
 * The test places the .control lines of benches/blocks/hold.sp after the dc line below.

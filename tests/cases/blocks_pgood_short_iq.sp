@@ -17,7 +17,8 @@ VCMP_STEP cmp_step 0 pwl(0 0 5.7u 0 5.9u 1.32 10.4u 1.32 10.6u 0 14.9u 0 15u 1.3
 * Bump the ramp comparator to 0.15 and 0.4 V in power-down
 * It falls at 92 us (1.045 V) with two extra edges, rises at 185 us (1.115 V),
 * and glitches to 0.6 and 0.4 of VDDD, which must not count as edges.
-VCMP cmp 0 pwl(0 0 0.9u 0 1u 0.9 1.1u 0 2.4u 0 2.5u 0.15 2.6u 0 3.9u 0 4u 0.4 4.1u 0 5.9u 0 6.1u 1.32 91.9u 1.32 92.1u 0 92.9u 0 93.1u 1.32 93.9u 1.32 94.1u 0 109.9u 0 110u 0.792 110.1u 0 184.9u 0 185.1u 1.32 199.9u 1.32 200u 0.528 200.1u 1.32 230u 1.32)
+* Hold the ramp comparator low from 23 to 26 us, with a 0.05 V bump at 24.1 us
+VCMP cmp 0 pwl(0 0 0.9u 0 1u 0.9 1.1u 0 2.4u 0 2.5u 0.15 2.6u 0 3.9u 0 4u 0.4 4.1u 0 5.9u 0 6.1u 1.32 22.9u 1.32 23u 0 24u 0 24.1u 0.05 24.2u 0 26u 0 26.1u 1.32 91.9u 1.32 92.1u 0 92.9u 0 93.1u 1.32 93.9u 1.32 94.1u 0 109.9u 0 110u 0.792 110.1u 0 184.9u 0 185.1u 1.32 199.9u 1.32 200u 0.528 200.1u 1.32 230u 1.32)
 
 * Run only, leaving the measurement to the test
 * The test places the .control lines of benches/blocks/pgood.sp after the tran line below.

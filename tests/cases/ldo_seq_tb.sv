@@ -13,6 +13,7 @@ module ldo_seq_tb;
     logic CLK = 1'b0;
     logic EN;
     logic RSTN;
+    logic VIN_OK;
     logic CMP;
     wire BIAS_EN, PD, PGOOD, FAULT;
 
@@ -22,7 +23,7 @@ module ldo_seq_tb;
     bit watching = 1'b0;
 
     ldo_seq dut (
-        .CLK(CLK), .EN(EN), .RSTN(RSTN), .CMP(CMP),
+        .CLK(CLK), .EN(EN), .RSTN(RSTN), .VIN_OK(VIN_OK), .CMP(CMP),
         .BIAS_EN(BIAS_EN), .PD(PD), .PGOOD(PGOOD), .FAULT(FAULT)
     );
 
@@ -88,6 +89,7 @@ module ldo_seq_tb;
         #(Period / 10);
         RSTN = 1'b0;
         EN = 1'b0;
+        VIN_OK = 1'b1;
         CMP = 1'b0;
         settle();
         watching = 1'b1;
@@ -156,6 +158,18 @@ module ldo_seq_tb;
         // Release RSTN with EN high
         RSTN = 1'b1;
         expect_edge("restart_bias_en", EnableEdges, 1, 0, 0, 0, 0, 1, 0, 0);
+
+        // Lose VIN without clock
+        tick(3);
+        VIN_OK = 1'b0;
+        settle();
+        expect_outputs("vin_ok_low_forces_off_without_clock", 0, 1, 0, 0);
+        tick(3);
+        expect_outputs("vin_ok_low_holds_off_with_clock", 0, 1, 0, 0);
+
+        // Return VIN with EN high
+        VIN_OK = 1'b1;
+        expect_edge("vin_ok_restart_bias_en", EnableEdges, 1, 0, 0, 0, 0, 1, 0, 0);
 
         // Reach GOOD with CMP already high
         // GOOD needs two edges in START even when CMP is high at entry.
