@@ -50,8 +50,10 @@ sim: build
 test: build
 	tclsh tests/run.tcl
 
+# Every configuration; the run goes on past a failed one and fails at the end
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: build
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 # Loop model: the reference's closed form and the margin over R_HP C_HP
 compensation:
@@ -66,8 +68,10 @@ crossings: build
 	tclsh scripts/crossings.tcl
 
 # Datasheet plots from tt runs
+PYTHON_EXE ?= python3
 plots: build
 	tclsh scripts/plots.tcl
+	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) scripts/layout_png.py $$cell; done
 
 clean:
 	rm -rf build

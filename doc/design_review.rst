@@ -130,6 +130,82 @@ Second review
    * - S3
      - Rows that must hold on the extracted core can pass on the schematic alone.
      - blocks sign-off
-     - Each analog configuration of the drawn core will run dc, loop, step and psrr on the whole
-       regulator with the extracted core inserted, at every corner and to the same limits.
-     - open: ``core_layout`` in ``signoff/pending``
+     - ldo_ea and ldo_pgood are drawn. Their layout keys in the sign-off configuration put the
+       extracted netlists into every regulator bench at every corner, to the same limits, and
+       each has an analog configuration of its own with DRC, LVS and one locked row.
+     - every regulator bench of ``signoff/notaf_ldo.toml``; ``signoff/notaf_ldo_ea.toml``
+       (phase_margin) and ``signoff/notaf_ldo_pgood.toml`` (wake_time)
+
+Review of the first cut
+-----------------------
+
+The first cut was simulated as a whole against supply sequences that no locked row contains, and
+its plan was reviewed once more. F1 to F3 come from whole-circuit runs with the sequencer in kit
+cells and a 1.2 kOhm load; F4 to F9 were worked by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - VIN ramped from 0 to 3.3 V in 20 us with EN high: PGOOD pulsed high at 0.74 V of VIN
+       with VOUT at 0 V, because the comparator's VDDD stage read an unpowered VIN-domain node.
+     - blocks wake_time (wrong PGOOD)
+     - A VIN lockout in ``ldo_lvlshift`` gives VIN_OK at VDDD level, low while VIN is absent.
+       The sequencer holds OFF while VIN_OK is low, and the comparator's output stage holds CMP
+       low.
+     - por bench, row por_pgood_early; pgood bench, row pgood_low_without_vin_ok; uvlo bench,
+       rows uvlo_low_early and uvlo_no_vref; ``tests/test_seq.tcl`` (VIN_OK cases)
+   * - F2
+     - Same ramp: the soft start finished before VIN could carry the load, and VOUT peaked at
+       1.367 V at tt and 1.427 V at ss_cold.
+     - degrades margin
+     - The lockout forces power-down until VIN is valid, so the soft start begins with VIN
+       above 2.5 V.
+     - por bench, row por_peak_on
+   * - F3
+     - VIN fell from 3.3 to 1.8 V in 1 us at 1 mA and came back after 20 us: VOUT peaked at
+       1.61 V because GATE sat at its floor.
+     - degrades margin
+     - Below the lockout's falling level the macro returns to OFF and restarts with a soft
+       start; above it the loop stays out of dropout.
+     - por bench, rows por_peak_brownout, por_peak_dip, por_pgood_back, por_pgood_end and
+       por_fault
+   * - F4
+     - The bias had plain mirrors, while the specification names cascoded ones.
+     - blocks a requirement
+     - Current-mode distribution: the pin's current is copied into a PMOS reference on VIN,
+       and cascoded PMOS outputs, gated by BIAS_EN_H, feed each consumer's own NMOS diode.
+     - bias bench, rows bias_margin and bias_ready
+   * - F5
+     - Seven decks named the kit's install path.
+     - minor
+     - Every deck reads the kit from ``$PDK_ROOT``.
+     - CI, which sets PDK_ROOT
+   * - F6
+     - A cascoded NMOS tail has no headroom with the inputs at 1.0 V.
+     - degrades margin
+     - Tails stay plain and long; the cascodes are on the PMOS side of the distribution.
+     - bias bench, row bias_margin; step bench, row undershoot
+   * - F7
+     - A lockout released at 2.3 V sets FAULT on a slow power-up at ss_cold with 2 mA.
+     - degrades margin
+     - Release between 2.5 and 2.65 V, fall between 2.35 and 2.45 V.
+     - uvlo bench, rows uvlo_rise and uvlo_fall with 10 mismatch samples
+   * - F8
+     - A threshold-voltage detector cannot meet the lockout's window over the corners.
+     - blocks a requirement
+     - A divider of VIN is compared with VREF; a coarse VIN-present detector and a VREF-present
+       detector keep the lockout engaged where its comparator cannot decide.
+     - uvlo bench at every corner with mismatch; crossing runs (``doc/crossings.md``)
+   * - F9
+     - A model without VIN raises PGOOD 45 % early on the VIN ramp.
+     - degrades margin (chip simulation)
+     - The model takes VIN with the lockout's levels and delay.
+     - open: ``model`` in ``signoff/pending``; the por bench prints the transistors' first
+       PGOOD time (t_pgood_first_us) for that comparison

@@ -9,6 +9,7 @@ command -v make >/dev/null || need+=(make)
 command -v rsync >/dev/null || need+=(rsync)
 command -v ngspice >/dev/null || need+=(ngspice)
 command -v iverilog >/dev/null || need+=(iverilog)
+command -v magic >/dev/null || need+=(magic)
 command -v yosys >/dev/null || need+=(yosys)
 command -v gnuplot >/dev/null || need+=(gnuplot-nox)
 if ((${#need[@]})); then
@@ -18,7 +19,7 @@ if ((${#need[@]})); then
 fi
 
 # Check what no package brings
-for tool in signoff ngspice yosys iverilog tclsh; do
+for tool in signoff ngspice yosys iverilog magic tclsh; do
     command -v "$tool" >/dev/null || { echo "missing tool: $tool"; exit 1; }
 done
 [[ -d ${PDK_ROOT:-/opt/pdk}/ihp-sg13g2 ]] || { echo "missing kit: ${PDK_ROOT:-/opt/pdk}/ihp-sg13g2"; exit 1; }

@@ -18,6 +18,17 @@ XINV2N ENABLE_D ENABLE_B VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XWIRE_ENABLE_B ENABLE_B VSS cparasitic c=3f
 XWIRE_ENABLE_D ENABLE_D VSS cparasitic c=5f
 
+* Kick the mirror gate at enable
+* The consumers' diodes slew 0.5 pF at 500 nA, which alone takes 0.8 us at ss_cold. The falling
+* edge of ENABLE_DB, once the pull-up has let go, drops PB below its resting level for a moment,
+* so every output starts with more than its current and the diodes charge sooner.
+XINV3P ENABLE_DB ENABLE_D VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XINV3N ENABLE_DB ENABLE_D VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+* one inverter after the pull-up's gate
+XKICK PB ENABLE_DB cap_cmim w=6u l=6u
+* 54 fF against about 80 fF on PB
+XWIRE_ENABLE_DB ENABLE_DB VSS cparasitic c=2f
+
 * Copy the pin current to VIN
 XSINK PC IBIAS SINK VSS sg13_hv_nmos w=2u l=4u
 * one unit: 500 nA into the PMOS reference, which slews the mirror gates within 0.2 us
@@ -35,9 +46,9 @@ XREF_MIRROR2 REF_MID PB VIN VIN sg13_hv_pmos w=1u l=2u
 XREF_CASCODE1 PB PC REF_MID VIN sg13_hv_pmos w=1u l=2u
 XREF_CASCODE2 PB PC REF_MID VIN sg13_hv_pmos w=1u l=2u
 * two PMOS units, their drains on the mirror gate
-XRCAS PB PC VSS rhigh w=0.5u l=500u b=0
-* 1.55 MOhm: 0.77 V at tt; 0.47 V at ff_hot, where the margin is least, and 1.07 V at ss_cold,
-* where the reference cascode still saturates
+XRCAS PB PC VSS rhigh w=0.5u l=540u b=0
+* 1.67 MOhm: 0.83 V at tt, 0.5 V when hot with bcs resistors, where the margin is least, and
+* 1.15 V at ss_cold, where the reference cascode still keeps 0.1 V
 XWIRE_PB PB VSS cparasitic c=10f
 XWIRE_PC PC VSS cparasitic c=10f
 XWIRE_REF_MID REF_MID VSS cparasitic c=2f

@@ -86,34 +86,50 @@ XWIRE_DIV_BOTTOM DIV_BOTTOM VSS cparasitic c=3f
 
 * Switch hysteresis
 * Shorting the bottom segment rather than switching the comparator between taps leaves the input
-* on the divider through every transition, so it never floats while the decision flips.
-XHYSTERESIS DIV_BOTTOM LOCKOUT_H VSS VSS sg13_hv_nmos w=2u l=0.5u
+* on the divider through every transition, so it never floats while the decision flips. The gate is
+* VALID_H inverted, so the divider switches exactly when VALID_H does, and the regeneration carries the
+* slow current-mode decision through the lockout gate at once; driven from LOCKOUT_H, the switch held
+* until LOCKOUT_H fell below its threshold, and the lockout gate lingered half-way on slow ramps.
+XHYSTERESIS DIV_BOTTOM HYSTERESIS_GATE VSS VSS sg13_hv_nmos w=2u l=0.5u
 * a few kOhm against 26 MOhm: about 1 mV on the rising threshold
+
+* Filter reference
+* VREF reaches the pair through 7 units of the divider's resistor in two segments, so both inputs
+* sit behind similar resistance. The gmin stepping of an operating point then pulls TAP and
+* REF_INPUT down alike, and the lockout does not trip and release on the way, which made the
+* regulator's operating point fail to converge.
+XREF_UPPER VREF REF_MIDDLE VSS rhigh w=0.5u l=1792u b=0
+* 4 units; only gates load REF_INPUT, so no DC drop
+XREF_LOWER REF_MIDDLE REF_INPUT VSS rhigh w=0.5u l=1344u b=0
+* 3 units
+XWIRE_REF_MIDDLE REF_MIDDLE VSS cparasitic c=3f
+XWIRE_REF_INPUT REF_INPUT VSS cparasitic c=3f
 
 * Compare tap with VREF
 XTAIL TAIL IBIAS VSS VSS sg13_hv_nmos w=2u l=16u
 * a quarter of the IBIAS unit: 125 nA
-XINPUT_REF1 MIRROR VREF TAIL VSS sg13_hv_nmos w=4u l=4u
-XINPUT_REF2 MIRROR VREF TAIL VSS sg13_hv_nmos w=4u l=4u
+XINPUT_REF1 VIN REF_INPUT TAIL VSS sg13_hv_nmos w=4u l=4u
+XINPUT_REF2 VIN REF_INPUT TAIL VSS sg13_hv_nmos w=4u l=4u
 * weak inversion, 32 um2 for about 2 mV of offset at the tap
-XINPUT_TAP1 COMPARE TAP TAIL VSS sg13_hv_nmos w=4u l=4u
-XINPUT_TAP2 COMPARE TAP TAIL VSS sg13_hv_nmos w=4u l=4u
+XINPUT_TAP1 MIRROR TAP TAIL VSS sg13_hv_nmos w=4u l=4u
+XINPUT_TAP2 MIRROR TAP TAIL VSS sg13_hv_nmos w=4u l=4u
 * matches the reference side; halves cross-coupled in the layout
 XMIRROR_DIODE MIRROR MIRROR VIN VIN sg13_hv_pmos w=1u l=16u
 * strong inversion, so its offset reaches the input divided by about three
-XMIRROR_OUT COMPARE MIRROR VIN VIN sg13_hv_pmos w=1u l=16u
-* matches the diode
+XMIRROR_OUT ABOVE MIRROR VIN VIN sg13_hv_pmos w=1u l=16u
+* matches the diode: copies the tap side's current
 XWIRE_TAIL TAIL VSS cparasitic c=3f
 XWIRE_MIRROR MIRROR VSS cparasitic c=3f
-XWIRE_COMPARE COMPARE VSS cparasitic c=3f
 
-* Amplify decision
-* Below the tap's threshold COMPARE follows VIN and the sink holds ABOVE low, also while VIN is too
-* low for the rest of the stage to work, because the sink is fed from the IBIAS pin.
-XGAIN ABOVE COMPARE VIN VIN sg13_hv_pmos w=1u l=4u
-* at balance it would pass four times the sink current
-XGAIN_SINK ABOVE IBIAS VSS VSS sg13_hv_nmos w=1u l=16u
-* an eighth of the IBIAS unit: 62 nA, only while VIN is above the tap's threshold
+* Decide against half the tail
+* ABOVE rises once the tap side carries more than half of the tail current, that is once TAP
+* exceeds VREF. Below that, and while VIN is too low for the mirror, the sink holds ABOVE low,
+* because it is fed from the IBIAS pin.
+XABOVE_SINK ABOVE IBIAS VSS VSS sg13_hv_nmos w=1u l=14u
+* 71 nA: half the tail plus the load
+XABOVE_LOAD ABOVE PBIAS VIN VIN sg13_hv_pmos w=1u l=8u
+* 8 nA from the PMOS reference; holds ABOVE high in the first gmin steps, where the IBIAS pin is
+* still starved
 XWIRE_ABOVE ABOVE VSS cparasitic c=3f
 
 * Sense VIN presence
@@ -128,8 +144,9 @@ XWIRE_VIN_PRESENT VIN_PRESENT VSS cparasitic c=3f
 * Sense VREF presence
 * The sense device matches the bias sink with its gate on VREF, so it takes over from the half-current
 * load once VREF comes within about 10 mV of the IBIAS diode voltage (0.6 to 0.8 V). Its current is
-* limited to the sink's, so REF_ABSENT falls slowly and the comparator, which needs about a
-* microsecond to turn round when VREF appears, decides before the detector lets it through.
+* limited to the sink's, so REF_ABSENT falls slowly and the comparator, which needs up to 8 us
+* behind its reference filter to turn round when VREF appears, decides before the detector lets
+* it through.
 XPBIAS_DIODE PBIAS PBIAS VIN VIN sg13_hv_pmos w=1u l=4u
 * PMOS reference for the load
 XPBIAS_SINK PBIAS IBIAS VSS VSS sg13_hv_nmos w=0.5u l=32u
@@ -158,17 +175,23 @@ XLOCKOUT_N3 LOCKOUT_2 REF_OK VSS VSS sg13_hv_nmos w=1u l=0.5u
 * three-input NAND, light loads
 XVALID_P VALID_H LOCKOUT_H VIN VIN sg13_hv_pmos w=1u l=0.5u
 XVALID_N VALID_H LOCKOUT_H VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-* drives the VDDD follower and the force gate
+* drives the VDDD follower, the force gate and the hysteresis inverter
 XWIRE_REF_OK REF_OK VSS cparasitic c=3f
 XWIRE_LOCKOUT_H LOCKOUT_H VSS cparasitic c=5f
 XWIRE_VALID_H VALID_H VSS cparasitic c=5f
+XHYSTERESIS_P HYSTERESIS_GATE VALID_H VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XHYSTERESIS_N HYSTERESIS_GATE VALID_H VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+* minimum inverter for the hysteresis switch
+XWIRE_HYSTERESIS_GATE HYSTERESIS_GATE VSS cparasitic c=3f
 
 * Force power-down without VDDD or a valid VIN
-XFORCE_P1 FORCE DET_B VIN VIN sg13_hv_pmos w=1u l=0.5u
-XFORCE_P2 FORCE VALID_H VIN VIN sg13_hv_pmos w=1u l=0.5u
+XFORCE_P1 FORCE DET_B VIN VIN sg13_hv_pmos w=0.3u l=100u
+XFORCE_P2 FORCE VALID_H VIN VIN sg13_hv_pmos w=0.3u l=100u
 XFORCE_N1 FORCE DET_B FORCE_1 VSS sg13_hv_nmos w=1u l=0.5u
 XFORCE_N2 FORCE_1 VALID_H VSS VSS sg13_hv_nmos w=1u l=0.5u
-* two-input NAND driving two override gates and the inverter
+* two-input NAND driving two override gates and the inverter; its long pull-ups pass a few hundred
+* nA, which keeps FORCE low in the first steps of an operating point's gmin stepping, while VALID_H
+* is still undefined there
 XENABLE_P ENABLE FORCE VIN VIN sg13_hv_pmos w=2u l=0.5u
 XENABLE_N ENABLE FORCE VSS VSS sg13_hv_nmos w=1u l=0.5u
 * drives the two latch gates

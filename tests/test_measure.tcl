@@ -178,6 +178,35 @@ must_fail wake_no_vout_peak $run vout_peak_v
 must_fail wake_no_vddd [run_case wake_no_vddd wake tran] t_wake_us
 must_fail wake_short_run [run_case wake_short_run wake tran] pgood_final_v
 
+# Check the power-on measurements
+# VDDD is 1.2 V. Each window holds two VOUT peaks, the larger first in one deck and second in
+# the other; PGOOD has one glitch while VOUT is 0 V and first crosses 0.6 V at 36.05 us.
+puts "running the .control lines of por.sp"
+foreach {order on brownout dip early back end fault} {
+    first_larger 1.25 1.27 1.24 0.25 1.2 1.2 0.05
+    second_larger 1.25 1.27 1.24 0.15 1.1 0.9 0.08
+} {
+    set run [run_case por_$order por tran]
+    check por_${order}_peak_on $run vout_peak_on_v $on 1e-4
+    check por_${order}_peak_brownout $run vout_peak_brownout_v $brownout 1e-4
+    check por_${order}_peak_dip $run vout_peak_dip_v $dip 1e-4
+    check por_${order}_pgood_early $run pgood_early_frac $early 1e-3
+    check por_${order}_pgood_back $run pgood_back_v $back 1e-3
+    check por_${order}_pgood_end $run pgood_end_v $end 1e-3
+    check por_${order}_fault $run fault_max_v $fault 1e-3
+    check por_${order}_first_pgood $run t_pgood_first_us 36.05 0.005
+}
+set run [run_case por_no_pgood por tran]
+must_fail por_no_pgood_early $run pgood_early_frac
+must_fail por_no_pgood_end $run pgood_end_v
+set run [run_case por_no_vout por tran]
+must_fail por_no_vout_early $run pgood_early_frac
+must_fail por_no_vout_peak $run vout_peak_on_v
+must_fail por_no_vddd [run_case por_no_vddd por tran] pgood_early_frac
+set run [run_case por_short_run por tran]
+must_fail por_short_run_end $run pgood_end_v
+must_fail por_short_run_peak $run vout_peak_dip_v
+
 # Model the supply and reference paths
 proc supply_rejection {parameters frequency} {
     dict with parameters {}

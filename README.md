@@ -8,23 +8,26 @@ drives a third input device of the error amplifier, so the pass device's gate st
 and the loop is stable at every load without an external capacitor. A small sequencer on VDDD
 wakes it up, reports PGOOD and raises FAULT when regulation is lost.
 
-This is a first cut. Every block is in transistors and the whole circuit regulates at every
-corner on the schematic. The real-number model, the sequencer's self-checking bench around it,
-the OpenROAD flow of the sequencer, the drawn core and the planted faults are not built yet, and
-`signoff/pending` lists them with every row that is not met.
+Every block is in transistors. The error amplifier with its compensation network and the
+power-good comparator are drawn, and every regulator bench simulates their extracted netlists
+at every corner. A VIN under-voltage lockout keeps the macro in power-down until VIN is valid,
+so it starts safely with EN already high and restarts after a brown-out. The real-number model,
+the sequencer's self-checking bench around it and the OpenROAD flow of the sequencer are not
+built yet, and `signoff/pending` lists them with every row that is not met.
 
 ## Block diagram
 
 ```
                                   GATE
  VREF ─► ldo_ref ─VREFS─┬─► ldo_ea (+) ──────────► ldo_pass ──────────────► VOUT ─► decap, load
-           (soft start)  ├─► (-) CP ◄─R_HP─┐          │ divider, PG string      │
-                         │                └──C_HP──── VSENSE ◄────────────────┘ (joined at the load)
+           (soft start,  ├─► (-) CP ◄─R_HP─┐          │ divider, PG string      │
+            hold)        │                └──C_HP──── VSENSE ◄────────────────┘ (joined at the load)
                          │   (-) FB ◄──────────────── FB (C_bottom returns to VREFS)
-                         │ NBIAS ▲                    │ PGR, PGF
- IBIAS ─► ldo_bias ──────┼───────┘                    ▼
+                         │ IB_EA ▲                    │ PGR, PGF
+ IBIAS ─► ldo_bias ──────┼───────┘ IB_PG, HOLD        ▼
             ▲            └──────────── VREF ──► ldo_pgood ─CMP─► ldo_seq ─► PGOOD, FAULT
-            └─ BIAS_EN_H, PD_H ◄── ldo_lvlshift ◄─────────────────┘ ◄── EN, RSTN, CLK (VDDD)
+            └─ BIAS_EN_H, PD_H ◄── ldo_lvlshift ─VIN_OK──►  ▲  ◄── EN, RSTN, CLK (VDDD)
+                                  (VIN lockout, VDDD detector)
 ```
 
 ## Results
@@ -52,7 +55,7 @@ corner.
 ## Use
 
 You need the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Yosys with `read_slang`,
-Icarus Verilog, tclsh 8.6 and the project's sign-off tool, `signoff`. Two commands set up and
+Icarus Verilog, Magic, tclsh 8.6 and the project's sign-off tool, `signoff`. Two commands set up and
 run the main job, then the tests:
 
 ```
@@ -61,8 +64,10 @@ make test
 ```
 
 `make setup` installs what is missing from Debian's packages. `make signoff` synthesises the
-sequencer, writes its transistor-level netlist into `build/seq/` and runs
-`signoff run signoff/notaf_ldo.toml`. Only a last line of SIGNOFF PASS is signed off; while rows
+sequencer, writes its transistor-level netlist into `build/seq/`, draws the core and runs
+`signoff run` on the three configurations: `signoff/notaf_ldo.toml` (every row of the macro, with
+the extracted core), `signoff/notaf_ldo_ea.toml` and `signoff/notaf_ldo_pgood.toml` (DRC, LVS and
+one row of each drawn block). Only a last line of SIGNOFF PASS is signed off; while rows
 or parts stand in `signoff/pending`, the run ends SIGNOFF OPEN. `make test` runs the project's own
 tests and closes with a line `N passed, N failed`.
 
@@ -72,7 +77,9 @@ While you work on one bench, run it at one corner:
 make sim BENCH=wake CORNER=tt
 ```
 
-`make compensation` runs the loop model (`doc/compensation.md`), `make chp-sweep` repeats the
+`make layout` draws the core into `build/layout/` with Magic (part of `make build`), and
+`make crossings` runs every block's shortest bench at the crossing corners outside CI
+(`doc/crossings.md`). `make compensation` runs the loop model (`doc/compensation.md`), `make chp-sweep` repeats the
 loop bench over C_HP at tt, and `make plots` draws the curves in
 `doc/img/` from tt runs.
 
@@ -102,9 +109,11 @@ project does not measure them again.
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, `ldo_core` (analog) and `ldo_top` (with the sequencer) |
+| `layout/` | the Magic scripts that draw `ldo_ea` and `ldo_pgood` from the kit's device generators |
+| `crossings/` | the configuration of the crossing corners, run by `make crossings` and kept out of CI |
 | `rtl/` | `ldo_seq.sv`, the sequencer |
 | `benches/` | the ngspice benches that the sign-off tool runs, their measurements in `measure/`, and block benches in `blocks/` |
-| `scripts/` | sequencer synthesis and netlist generator, the compensation model, Tian's loop-gain measurement, the C_HP sweep |
+| `scripts/` | sequencer synthesis and netlist generator, the compensation model, Tian's loop-gain measurement, the C_HP sweep, the crossing runs, the layout pictures |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `tests/` | the project's tests, with their inputs in `tests/cases/` |
+| `tests/` | the project's tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, compensation, and a note on each design failure |
