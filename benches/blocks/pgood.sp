@@ -6,7 +6,9 @@ ldo_pgood block testbench
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=3.3 vddd=1.2
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl4=50 trtol=1
+* more iterations a step and a tight truncation control: with the defaults the run stalled at ff_cold
+* on the 10 ns steps of the taps, with the drawn comparator
 
 * Supplies
 VIN vin 0 {vdd}

@@ -2,8 +2,8 @@
 
 notaf_ldo is an output-capacitorless 1.2 V low-dropout regulator for the always-on domain of a
 sensor-node chip on IHP SG13G2. It regulates VOUT from a VIN of 2.7 to 3.6 V into 200 pF of
-on-chip decoupling for loads of 10 uA to 2 mA, and draws about 6.9 uA of quiescent current
-at tt (schematic, from the run that the results table names). It is compensated by active feedback instead of a Miller capacitor: a high-pass copy of VOUT
+on-chip decoupling for loads of 10 uA to 2 mA, and draws about 8.3 uA of quiescent current
+at tt (extracted core, from the run that the results table names). It is compensated by active feedback instead of a Miller capacitor: a high-pass copy of VOUT
 drives a third input device of the error amplifier, so the pass device's gate stays a light node
 and the loop is stable at every load without an external capacitor. A small sequencer on VDDD
 wakes it up, reports PGOOD and raises FAULT when regulation is lost.
@@ -33,24 +33,30 @@ built yet, and `signoff/pending` lists them with every row that is not met.
 ## Results
 
 Figures are the worst over the five corners of the locked limits (tt; ss at 2.7 V, -40 and
-125 C; ff at 3.6 V, -40 and 125 C) from the run of `signoff run signoff/notaf_ldo.toml` that
-ended on 2026-12-25 at 13:46 UTC, on the schematic
-(transistors with junction areas and estimated wire loads; the sequencer as kit cells at
-transistor level). No layout is extracted yet. The datasheet, `doc/datasheet.md`, gives each
-corner.
+125 C; ff at 3.6 V, -40 and 125 C) from the run of `signoff run` on the three configurations on a
+clean clone of commit 4ef9b83, started on 2026-12-25 at 18:34 UTC. The error amplifier and the
+comparator are their extracted layouts (Magic, capacitance only); the other blocks are
+schematics with junction areas and estimated wire loads, and the sequencer is kit cells at
+transistor level. The datasheet, `doc/datasheet.md`, gives each corner.
 
 | Row | Specification | Worst figure | View |
 |---|---|---|---|
-| VOUT, 10 uA to 2 mA, 2.7 to 3.6 V, 10 mismatch samples | 1.152 to 1.248 V | 1.187 to 1.212 V (ss_hot, ff_hot) | schematic |
-| Phase margin at 10 uA, 200 uA, 2 mA (Tian injection) | at least 45 deg | 57.1 deg (ff_cold, 10 uA) | schematic |
-| Undershoot, 10 uA to 1 mA in 5 us | at most 100 mV | 76.0 mV (ff_hot) | schematic |
-| Wake-up at 1 mA, EN to VOUT within 2 % and PGOOD high | at most 30 us | 18.6 us (ss_cold) | schematic, logic in cells |
-| VIN current peak during wake-up | at most 10 mA | 1.01 mA (ff_hot) | schematic, logic in cells |
-| PSRR at 1 kHz, 1 mA | at least 40 dB | 57.4 dB (ss_hot) | schematic |
-| PSRR at 10 kHz, 1 mA (stretch) | at least 40 dB | 49.9 dB (ss_cold) | schematic |
-| Quiescent current at 10 uA and 1 mA, tt | at most 12 uA | 6.85 uA (10 uA load) | schematic |
-| Power-down VIN current at 125 C | at most 1 uA | 0.029 uA (ff_hot) | schematic, logic in cells |
+| VOUT, 10 uA to 2 mA, 2.7 to 3.6 V, 10 mismatch samples | 1.152 to 1.248 V | 1.188 to 1.212 V (ss_hot, ff_hot) | extracted core |
+| Phase margin at 10 uA, 200 uA, 2 mA (Tian injection) | at least 45 deg | 57.3 deg (ff_cold, 10 uA) | extracted core |
+| Undershoot, 10 uA to 1 mA in 5 us | at most 100 mV | 78.4 mV (ff_hot) | extracted core |
+| Wake-up at 1 mA, EN to VOUT within 2 % and PGOOD high | at most 30 us | 18.8 us (ss_cold) | extracted core, logic in cells |
+| VIN current peak during wake-up | at most 10 mA | 1.007 mA (ff_hot) | extracted core, logic in cells |
+| PSRR at 1 kHz, 1 mA | at least 40 dB | 57.1 dB (ss_hot) | extracted core |
+| PSRR at 10 kHz, 1 mA (stretch) | at least 40 dB | 48.6 dB (ss_cold) | extracted core |
+| Quiescent current at 10 uA and 1 mA, tt | at most 12 uA | 8.28 uA | extracted core |
+| Power-down VIN current at 125 C | at most 1 uA | 0.376 uA (ff_hot) | extracted core, logic in cells |
+| VOUT peak, VIN ramped with EN high and after a brown-out (own rows) | at most 1.32 V | 1.228 V (ff_hot, dip to 2.5 V) | extracted core, logic in cells |
+| PGOOD while VOUT is below 93 %, VIN ramp, brown-out and dip (own row) | at most 0.1 of VDDD | 1.04 (ss_cold, brown-out): not met | extracted core, logic in cells |
 | Wake-up model against transistors | within 15 % | not built | model |
+
+The drawn blocks pass their own configurations: DRC clean, LVS match, phase margin (ldo_ea) and
+wake-up time (ldo_pgood) met with the block extracted. ldo_ea covers 4383.5 um2 and ldo_pgood
+1731.9 um2.
 
 ## Use
 

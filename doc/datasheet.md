@@ -1,85 +1,132 @@
 # notaf_ldo datasheet
 
-Output-capacitorless 1.2 V low-dropout regulator, IHP SG13G2, first cut.
+Output-capacitorless 1.2 V low-dropout regulator, IHP SG13G2.
 
-Every figure below is from the schematic: transistors of the kit with junction areas and
-estimated wire loads, the sequencer as kit cells at transistor level, no layout extracted.
-They come from one run of `signoff run signoff/notaf_ldo.toml`, the run that ended on
-2026-12-25 at 13:46 UTC with SIGNOFF OPEN and 26 of 31 specification items met; the five open
-items are the parts not built yet. No figure here comes from the real-number model, which is not built yet.
+The error amplifier with its compensation network (ldo_ea) and the power-good comparator
+(ldo_pgood) are drawn. Every figure below comes from the regulator's benches with those two
+blocks as their extracted netlists (Magic, capacitance only) and the other blocks as schematics
+(kit transistors with junction areas and estimated wire loads, the sequencer as kit cells at
+transistor level). They come from one run of `signoff run` on the three configurations in
+`signoff/` on a clean clone of commit 4ef9b83, started on 2026-12-25 at 18:34 UTC: SIGNOFF PASS for
+`notaf_ldo_ea` and `notaf_ldo_pgood`, and for `notaf_ldo` every row met but the five rows whose
+parts are not built yet, por_pgood_early (not met, below) and the four pgood block rows at
+ff_cold, where that run stopped on a time step (see the note under Blocks). No figure here comes
+from the real-number model, which is not built yet.
 
 Corners are those of the locked limits: tt at 3.3 V and 27 C; ss_cold and ss_hot at 2.7 V and
--40 C and 125 C; ff_hot and ff_cold at 3.6 V and 125 C and -40 C; resistor and capacitor
-corners follow the MOS corner. VDDD is 1.2 V at tt, 1.08 V at ss and 1.32 V at ff. The power-
-down bench runs at 125 C at every MOS corner, so ss_cold and ss_hot give the same power-down
-figures, as do ff_hot and ff_cold. It starts with VOUT at 1.2 V and EN low, so the discharge
-runs before the current is read.
+-40 C and 125 C; ff_hot and ff_cold at 3.6 V and 125 C and -40 C; resistor and capacitor corners
+follow the MOS corner. VDDD is 1.2 V at tt, 1.08 V at ss and 1.32 V at ff. The power-down bench
+runs at 125 C at every MOS corner. Mismatch rows run 10 fixed-seed samples at tt. The crossing
+corners are in `doc/crossings.md`.
 
 ## Conditions
 
 VREF 1.0 V through 10 kOhm; IBIAS 500 nA with 20 MOhm and 1 pF of source shunt; 200 pF of
 cap_cmim at VOUT, VSENSE joined to VOUT through 1 Ohm; CLK 1 MHz; logic inputs through 1 kOhm.
+VREF and IBIAS must be present before VIN passes 2.35 V, or come within tens of microseconds: with
+VIN held just under 2.35 V and VREF rising over a millisecond, VIN_OK can rise early
+(`doc/failures/uvlo.md`).
+
+## Start-up and supplies
+
+The macro stays in power-down until VIN is valid. A lockout compares a divider of VIN with VREF.
+VIN_OK, at VDDD level, rises at 2.55 to 2.58 V of VIN and falls at 2.38 to 2.40 V (tt with
+mismatch; 2.57 and 2.39 V at every corner). While it is low the sequencer is held in OFF, CMP is
+held low and the analog blocks are forced into power-down, whatever EN says. You can therefore
+raise EN before VIN. After a brown-out below the falling level the macro restarts with a soft
+start.
+
+| Figure (por bench: VIN from 0 V in 20 us with EN high, 1.8 V for 5 us, 2.5 V for 5 us, 1 mA) | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Unit |
+|---|---|---|---|---|---|---|---|
+| VOUT peak on power-on (own row) | at most 1.32 | 1.198 | 1.188 | 1.195 | 1.198 | 1.198 | V |
+| VOUT peak after the brown-out (own row) | at most 1.32 | 1.198 | 1.188 | 1.195 | 1.198 | 1.198 | V |
+| VOUT peak after the dip to 2.5 V (own row) | at most 1.32 | 1.220 | 1.203 | 1.205 | 1.228 | 1.223 | V |
+| PGOOD while VOUT is below 93 %, share of VDDD (own row) | at most 0.1 | 1.03 | 1.04 | 1.01 | 1.00 | 0.000003 | |
+| PGOOD before the dip and at the end (own rows) | at least 0.6 | 1.2 | 1.08 | 1.08 | 1.32 | 1.32 | V |
+| FAULT, highest over the run (own row) | at most 0.1 | 0.0006 | 0.0005 | 0.0005 | 0.0008 | 0.0007 | V |
+
+PGOOD is clean on power-on and through the dip. In the brown-out, VIN falls at 1.5 V/us, VOUT leaves
+93 % about 0.45 us after VIN passes the lockout's falling level, and VIN_OK follows about 1.1 us
+after it, so PGOOD stays high for about 0.6 us. This row is not met and stands in
+`signoff/pending` (`doc/failures/por-pgood-brownout.md`).
 
 ## Regulation
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Unit |
 |---|---|---|---|---|---|---|---|
-| VOUT, 10 uA to 2 mA, both VIN ends, mismatch samples: least | at least 1.152 | 1.1893 | 1.1889 | 1.1871 | 1.1890 | 1.1903 | V |
-| VOUT, same: greatest | at most 1.248 | 1.2099 | 1.2094 | 1.2109 | 1.2116 | 1.2095 | V |
-| Phase margin at 10 uA | at least 45 | 67.0 | 70.3 | 78.8 | 71.3 | 57.1 | deg |
-| Phase margin at 200 uA | at least 45 | 69.4 | 69.5 | 64.3 | 71.1 | 71.3 | deg |
-| Phase margin at 2 mA | at least 45 | 61.0 | 62.4 | 61.1 | 66.2 | 69.9 | deg |
-| Undershoot, 10 uA to 1 mA in 5 us | at most 100 | 51.5 | 56.7 | 68.9 | 76.0 | 47.3 | mV |
-| Overshoot, 1 mA to 10 uA in 5 us (own row) | at most 120 | 66.3 | 78.8 | 85.8 | 61.9 | 54.9 | mV |
-| PSRR at 1 kHz, 1 mA | at least 40 | 68.5 | 58.6 | 57.4 | 75.8 | 76.1 | dB |
-| PSRR at 10 kHz, 1 mA (stretch) | at least 40 | 71.6 | 49.9 | 50.8 | 76.9 | 70.1 | dB |
-| VREF to VOUT gain at 10 kHz (own row) | at most 3 | 1.41 | 1.34 | 1.33 | 1.44 | 1.45 | dB |
-| Quiescent current at 10 uA | at most 12 | 6.85 | | | | | uA |
-| Quiescent current at 1 mA | at most 12 | 6.85 | | | | | uA |
-
-Nine of the 600 operating points behind the VOUT rows converged only by ngspice's transient
-fallback; `doc/failures/operating-point.md` says what was read of them.
+| VOUT, 10 uA to 2 mA, both VIN ends, mismatch samples: least | at least 1.152 | 1.190 | 1.190 | 1.188 | 1.190 | 1.191 | V |
+| VOUT, same: greatest | at most 1.248 | 1.211 | 1.210 | 1.212 | 1.212 | 1.210 | V |
+| Phase margin, least of 10 uA, 200 uA and 2 mA | at least 45 | 60.1 | 62.3 | 60.9 | 64.8 | 57.3 | deg |
+| Undershoot, 10 uA to 1 mA in 5 us | at most 100 | 52.6 | 56.7 | 70.1 | 78.4 | 48.1 | mV |
+| Overshoot, 1 mA to 10 uA in 5 us (own row) | at most 120 | 67.1 | 79.8 | 87.1 | 62.7 | 55.5 | mV |
+| PSRR at 1 kHz, 1 mA | at least 40 | 67.6 | 57.9 | 57.1 | 73.7 | 74.3 | dB |
+| PSRR at 10 kHz, 1 mA (stretch) | at least 40 | 66.7 | 48.6 | 50.0 | 86.0 | 79.0 | dB |
+| VREF to VOUT gain at 10 kHz (own row) | at most 3 | 1.40 | 1.34 | 1.33 | 1.44 | 1.45 | dB |
+| Quiescent current at 10 uA and at 1 mA | at most 12 | 8.28 | | | | | uA |
 
 ## Wake-up and power-down
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Unit |
 |---|---|---|---|---|---|---|---|
-| Wake-up, EN to VOUT within 2 % and PGOOD high, 1 mA | at most 30 | 14.5 | 18.6 | 16.3 | 12.9 | 12.8 | us |
-| VIN current peak during wake-up | at most 10 | 1.005 | 1.004 | 1.004 | 1.006 | 1.006 | mA |
-| VOUT at the end of the wake-up run | 1.152 to 1.248 | 1.1979 | 1.1973 | 1.1969 | 1.1980 | 1.1983 | V |
+| Wake-up, EN to VOUT within 2 % and PGOOD high, 1 mA | at most 30 | 14.5 | 18.8 | 16.3 | 12.9 | 12.8 | us |
+| VIN current peak during wake-up | at most 10 | 1.007 | 1.005 | 1.006 | 1.007 | 1.007 | mA |
+| VOUT at the end of the wake-up run | 1.152 to 1.248 | 1.198 | 1.197 | 1.197 | 1.198 | 1.198 | V |
 | VOUT peak during wake-up (own row) | at most 1.32 | 1.198 | 1.197 | 1.197 | 1.198 | 1.198 | V |
-| Power-down VIN current, 125 C | at most 1 | 0.018 | 0.008 | 0.008 | 0.029 | 0.029 | uA |
-| Power-down VIN current with VDDD at 0 V, 125 C (own row) | at most 1 | 0.003 | 0.001 | 0.001 | 0.008 | 0.008 | uA |
+| Power-down VIN current, 125 C | at most 1 | 0.294 | 0.228 | 0.228 | 0.376 | 0.376 | uA |
+| Power-down VIN current with VDDD at 0 V, 125 C (own row) | at most 1 | 0.279 | 0.221 | 0.221 | 0.355 | 0.355 | uA |
 | VOUT 15 to 20 us into power-down from 1.2 V, 125 C (own row) | at most 60 | 0.015 | 0.060 | 0.060 | 0.027 | 0.027 | mV |
 
-VOUT does not overshoot at wake-up: the divider hold keeps FB on the soft-start node until just
-before the error amplifier's input pair conducts, and VOUT then rises from below its target.
+Most of the power-down current is the lockout, which must watch VIN in power-down too.
 
 ## Blocks (own rows)
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Unit |
 |---|---|---|---|---|---|---|---|
-| VOUT at which CMP rises (93 %), through the power-good string | 1.104 to 1.128 | 1.1203 | 1.1202 | 1.1196 | 1.1198 | 1.1204 | V |
-| VOUT at which CMP falls (87 %), through the power-good string | 1.032 to 1.056 | 1.0414 | 1.0411 | 1.0405 | 1.0416 | 1.0423 | V |
-| CMP fall after 20 mV of overdrive | at most 1 | 0.42 | 0.34 | 0.40 | 0.48 | 0.41 | us |
-| CMP edges as VOUT ramps slowly down and up through both thresholds | exactly 2 | 2 | 2 | 2 | 2 | 2 | |
-| CMP while the bias is off | at most 100 | 0.00001 | 0.000002 | 0.00004 | 0.0002 | 0.00003 | mV |
-| Slowest level-shifter edge | at most 20 | 3.5 | 4.2 | 6.7 | 3.8 | 2.3 | ns |
-| NBIAS settled within 2 % after enable, 16 unit loads | at most 1 | 0.70 | 0.67 | 0.85 | 0.80 | 0.62 | us |
-| Divider hold opens before the pair's tail reaches a tenth of its current, in VREFS | at least 30 | 90 | 69 | 131 | 127 | 66 | mV |
-| Hold switch's gate with VREFS at 1.0 V | at most 300 | 0.033 | 0.040 | 0.040 | 0.031 | 0.026 | mV |
+| VOUT at which CMP rises (93 %), nominal | 1.104 to 1.128 | 1.1205 | 1.1203 | 1.1199 | 1.1202 | 1.1205 (note) | V |
+| Same, 10 mismatch samples at tt | 1.104 to 1.128 | 1.116 to 1.127 | | | | | V |
+| VOUT at which CMP falls (87 %), nominal | 1.032 to 1.056 | 1.0409 | 1.0407 | 1.0399 | 1.0408 | 1.0419 (note) | V |
+| Same, 10 mismatch samples at tt | 1.032 to 1.056 | 1.033 to 1.044 | | | | | V |
+| CMP fall after 20 mV of overdrive | at most 1 | 0.48 | 0.39 | 0.47 | 0.57 | 0.46 (note) | us |
+| CMP edges on a slow ramp through both thresholds | exactly 2 | 2 | 2 | 2 | 2 | 2 (note) | |
+| CMP with the bias off | at most 100 | 0.000013 | 0.0000016 | 0.000039 | 0.00017 | 0.000026 (note) | mV |
+| CMP with VIN_OK low, bias on, VOUT at 1.2 V | at most 100 | 0.0052 | 0.0050 | 0.0145 | 0.0076 | 0.0022 (note) | mV |
+| Bias: tail units within 2 % after enable | at most 1 | 0.66 | 0.85 | 0.73 | 0.47 | 0.56 | us |
+| Bias: least VDS margin of the cascoded outputs | at least 100 | 412 | 670 | 343 | 143 | 384 | mV |
+| Slowest level-shifter edge | at most 20 | 3.6 | 4.3 | 6.8 | 3.9 | 2.3 | ns |
+| Lockout release, nominal | 2.5 to 2.65 | 2.569 | 2.570 | 2.571 | 2.569 | 2.568 | V |
+| Lockout fall, nominal | 2.35 to 2.45 | 2.391 | 2.391 | 2.392 | 2.392 | 2.391 | V |
+| Divider hold margin, nominal | at least 30 | 95.9 | 73.9 | 135.8 | 134.1 | 72.0 | mV |
+| Same, 10 mismatch samples at tt | at least 30 | 94.1 to 98.3 | | | | | mV |
+
+Note: in the run named above, the pgood block bench stopped on a time step at ff_cold (the taps'
+10 ns steps, with the drawn comparator), so its four rows that hold every corner were not judged
+there. The bench now solves with more iterations a step and a tight truncation control. The
+ff_cold figures marked (note) come from a hand run of that run's ff_cold deck with those options
+(ngspice, extracted comparator). The other corners' figures are from the run's own pgood decks.
+
+## Layout
+
+| Block | Area | Wiring capacitance | Checks |
+|---|---|---|---|
+| ldo_ea with R_HP and C_HP | 4383.5 um2 (about 83.5 by 52.5 um) | 240 fF | DRC clean, LVS match |
+| ldo_pgood | 1731.9 um2 (about 42.4 by 40.3 um) | 133 fF | DRC clean, LVS match |
+
+The three inputs of ldo_ea lie in one common-centroid row with dummies at both ends, its mirror
+units are interdigitated and its tail units sit in one row with dummies. The comparator's two
+pairs are cross-coupled. Substrate ties ring every NMOS group and each PMOS well is tied to its
+source rail; the comparator's VDDD devices have a well of their own. Pictures:
+`img/layout_ldo_ea.png` and `img/layout_ldo_pgood.png`.
 
 ## Curves
 
-Drawn by `make plots` from runs at tt on the schematic:
+Drawn by `make plots` from runs at tt on the schematic of the first cut, not yet redrawn with the
+extracted core:
 
 - `img/wake_tt.png`: VOUT, PGOOD and VIN current from EN at 1 mA (wake bench).
-- `img/loop_tt.png`: loop gain and phase from Tian's injection at 10 uA, 200 uA and 2 mA
-  (loop bench).
-- `img/psrr_tt.png`: VIN to VOUT rejection at 1 mA (psrr bench).
+- `img/loop_tt.png`: loop gain and phase from Tian's injection at 10 uA, 200 uA and 2 mA.
+- `img/psrr_tt.png`: VIN to VOUT rejection at 1 mA.
 
 ## Not characterised yet
 
-The real-number model, the sequencer's self-checking bench and reset test, the sequencer's
-routed flow, the drawn core with its extracted runs, the crossings outside the locked
-corners and the planted faults are not built yet; `signoff/pending` lists them.
+The real-number model, the sequencer's self-checking bench and reset test and the sequencer's
+routed flow are not built yet; `signoff/pending` lists them.

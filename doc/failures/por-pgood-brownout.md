@@ -1,0 +1,23 @@
+# PGOOD high for 0.6 us in a fast brown-out
+
+The por bench drops VIN from 3.3 V to 1.8 V in 1 us with 1 mA of load. VOUT then falls out of
+regulation about 0.45 us after VIN passes the lockout's falling level (2.39 V at tt), as the pass
+device drops out, while VIN_OK falls about 1.1 us after it. PGOOD follows VIN_OK through the
+sequencer's reset, and the comparator holds it until VOUT reaches its falling threshold of 87 %,
+so PGOOD stays high for about 0.6 us while VOUT is below 93 %. The row por_pgood_early reads 1.03
+of VDDD at tt and 1.04 at ss_cold (`signoff sim signoff/notaf_ldo.toml por`, extracted core).
+Power-on and the dip to 2.5 V are clean: PGOOD stays low until VOUT is in regulation.
+
+Cause: the lockout's comparator runs on 125 nA with long mirror devices, and its divider of
+26 MOhm lags VIN by tens of nanoseconds more, because the lockout must stay within 0.6 uA in every
+state, power-down included. Its falling delay is 1.05 us at tt and up to 3.6 us hot on a slow
+ramp (uvlo bench). The comparator's falling threshold of 87 % is set by the undershoot that the
+specification allows, so it cannot catch VOUT between 93 % and 87 %.
+
+Attempts:
+1. The lockout as designed (first sign-off run of the drawn core): not met, figures above.
+
+The row stays in `signoff/pending`. The next attempt is a faster falling path only while the
+regulator is enabled: a capacitive divider in parallel with the resistive one, so that the tap
+follows a fast VIN edge, and more tail and decision current gated by BIAS_EN_H, which the
+quiescent budget can carry (8.3 uA at tt against 9.5 uA) while power-down is not affected.
