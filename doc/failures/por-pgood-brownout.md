@@ -15,9 +15,15 @@ ramp (uvlo bench). The comparator's falling threshold of 87 % is set by the unde
 specification allows, so it cannot catch VOUT between 93 % and 87 %.
 
 Attempts:
-1. The lockout as designed (first sign-off run of the drawn core): not met, figures above.
+1. The lockout as designed (sign-off run of commit 4ef9b83): not met, figures above.
+2. A capacitive divider of 0.2 pF and 0.2 pF in parallel with the resistive one, so that the tap
+   follows a fast VIN edge, and five times the comparator's tail and decision current while
+   BIAS_EN_H is high (a scratch copy, not committed). The por bench at tt still read 1.027 of
+   VDDD (`signoff sim signoff/notaf_ldo.toml por --corner tt`, extracted core), so the
+   comparator is not what holds VIN_OK; the path from its decision through the lockout's gates and
+   the VDDD follower was not traced. The uvlo bench at tt also fell back at 2.569 V, near the
+   release level, because the added decision current does not track the added tail closely
+   enough to keep the hysteresis; 8 of its 10 mismatch runs stopped on a time step.
 
-The row stays in `signoff/pending`. The next attempt is a faster falling path only while the
-regulator is enabled: a capacitive divider in parallel with the resistive one, so that the tap
-follows a fast VIN edge, and more tail and decision current gated by BIAS_EN_H, which the
-quiescent budget can carry (8.3 uA at tt against 9.5 uA) while power-down is not affected.
+The row stays in `signoff/pending`. A third attempt starts by tracing the delay from the
+comparator's decision to VIN_OK and PGOOD in the brown-out.
