@@ -93,8 +93,9 @@ First review
    * - R12
      - Bias settling was under-budgeted.
      - degrades margin
-     - The IBIAS diode stays biased from the pin in power-down; only the gate line is switched.
-     - wake bench timing; ``benches/blocks/bias.sp``
+     - The IBIAS diode stays biased from the pin in power-down; only the PMOS distribution is
+       gated, and a capacitor kicks its mirror gate at enable.
+     - bias bench, row bias_ready; wake bench timing
    * - R13
      - A comparator on the ramping reference asserts PGOOD early.
      - blocks wake_time

@@ -58,7 +58,7 @@ XDET_LOAD4 DET_4 VDDD DET_3 VIN sg13_hv_pmos w=0.3u l=100u
 XDET_LOAD5 DET VDDD DET_4 VIN sg13_hv_pmos w=0.3u l=100u
 * 5 of 5 in series
 XDET_SENSE DET VDDD VSS VSS sg13_hv_nmos w=0.3u l=10u
-* about 1/17 of an NBIAS unit: sinks the pull-up current once VDDD passes the trip point
+* about 1/17 of an IBIAS unit: sinks the pull-up current once VDDD passes the trip point
 XWIRE_DET DET VSS cparasitic c=3f
 
 * Buffer detector

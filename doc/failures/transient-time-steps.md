@@ -1,0 +1,15 @@
+# Time steps on the extracted comparator and the clock edges
+
+Two transient benches stopped with "timestep too small" once the drawn comparator and the
+lockout were in:
+
+- The pgood block bench at ff_cold, at 20.3 us, on node vref, where the taps of the second
+  comparator step by 20 mV in 10 ns (run of `signoff run signoff/notaf_ldo.toml` on commit
+  4ef9b83, extracted comparator). The bench now solves with more iterations a step (itl4 50) and a
+  tight truncation control (trtol 1); a hand run of the same deck with those options finished and
+  read a falling threshold of 1.0419 V, and the CI run on commit 97073d3 met every pgood row at
+  every corner.
+- The por bench at ff_cold, at 27.5 us, on node clk, in a trial with ngspice's default truncation
+  control to save time (`signoff sim signoff/notaf_ldo.toml por --corner ff_cold`). The bench keeps
+  trtol 1, as the wake bench does (logic-timestep.md), and takes the larger maximum step of 50 ns
+  instead.
