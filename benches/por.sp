@@ -8,9 +8,9 @@
 * With the default truncation control the run stalled on a clock edge at ff_cold.
 .options itl4=50 trtol=1 abstol=1e-10 vntol=1e-5
 
-* VIN from 0 V in 20 us; a brown-out to 1.8 V, under the lockout's falling level, from 50 to
-* 57 us; a dip to 2.5 V, above it, from 86 to 93 us; 1 us edges
-VIN VIN 0 pwl(0 0 20u {vdd} 50u {vdd} 51u 1.8 56u 1.8 57u {vdd} 86u {vdd} 87u 2.5 92u 2.5 93u {vdd})
+* VIN from 0 V in 20 us; a brown-out to 1.8 V, under the lockout's falling level, from 42 to
+* 49 us; a dip to 2.5 V, above it, from 72 to 79 us; 1 us edges
+VIN VIN 0 pwl(0 0 20u {vdd} 42u {vdd} 43u 1.8 48u 1.8 49u {vdd} 72u {vdd} 73u 2.5 78u 2.5 79u {vdd})
 VDDD VDDD 0 {vddd}
 
 * logic inputs with real edges and source resistance, EN and RSTN high from the start
@@ -30,35 +30,35 @@ CFAULT FAULT 0 10f
 
 .control
 save v(vin) v(vout) v(pgood) v(fault) v(vddd) v(xdut.vin_ok)
-tran 50n 101u 0 50n
+tran 50n 86u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata por.dat v(vin) v(vout) v(pgood) v(fault)
 
 * end of the run, on which every figure rests
-meas tran run_end find v(vout) at=100u
+meas tran run_end find v(vout) at=85u
 meas tran vddd_level avg v(vddd) from=0 to=5u
 let half = vddd_level/2
 
 * PGOOD while VOUT is below 93 % of 1.2 V
 let early = v(pgood) * (v(vout) lt 1.116)
-meas tran pgood_early max early from=0 to=100u
+meas tran pgood_early max early from=0 to=85u
 let pgood_early_frac = pgood_early/vddd_level + 0*run_end
 print pgood_early_frac
 
 * VOUT peaks on power-on, after the brown-out and after the dip
-meas tran peak_on max v(vout) from=0 to=50u
-meas tran peak_brownout max v(vout) from=50u to=86u
-meas tran peak_dip max v(vout) from=86u to=100u
+meas tran peak_on max v(vout) from=0 to=42u
+meas tran peak_brownout max v(vout) from=42u to=72u
+meas tran peak_dip max v(vout) from=72u to=85u
 let vout_peak_on_v = peak_on + 0*run_end
 let vout_peak_brownout_v = peak_brownout + 0*run_end
 let vout_peak_dip_v = peak_dip + 0*run_end
 print vout_peak_on_v vout_peak_brownout_v vout_peak_dip_v
 
 * PGOOD back before the dip, PGOOD and FAULT at the end
-meas tran pgood_back avg v(pgood) from=84u to=86u
-meas tran pgood_end avg v(pgood) from=98u to=100u
-meas tran fault_high max v(fault) from=0 to=100u
+meas tran pgood_back avg v(pgood) from=70u to=72u
+meas tran pgood_end avg v(pgood) from=83u to=85u
+meas tran fault_high max v(fault) from=0 to=85u
 let pgood_back_v = pgood_back + 0*run_end
 let pgood_end_v = pgood_end + 0*run_end
 let fault_max_v = fault_high + 0*run_end

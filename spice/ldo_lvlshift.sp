@@ -80,6 +80,20 @@ XDIV_LOWER TAP DIV_BOTTOM VSS rhigh w=0.5u l=3136u b=0
 * 7 units
 XDIV_HYSTERESIS DIV_BOTTOM VSS VSS rhigh w=0.5u l=384u b=0
 * 0.857 units
+* Compensate divider
+* The divider's own capacitance to the substrate and the pair's gates, about 0.35 pF at TAP
+* against 6.6 MOhm, held TAP 4 us behind VIN, so a brown-out at 1.5 V/us reached 1.8 V before TAP
+* passed VREF. Capacitors across the top and the bottom set the same ratio as the resistors,
+* 7.857/18.857 with the hysteresis segment in, counting the parasitic capacitance at TAP, so TAP
+* follows a fast edge of VIN as it follows a slow one.
+XDIV_CTOP1 VIN TAP cap_cmim w=21.2u l=21.2u
+XDIV_CTOP2 VIN TAP cap_cmim w=21.2u l=21.2u
+* 1.35 pF in all, four times the parasitic capacitance, so its spread over the corners moves the
+* ratio by little; two plates of at most 30 um a side
+XDIV_CBOT1 TAP VSS cap_cmim w=21.9u l=21.9u
+XDIV_CBOT2 TAP VSS cap_cmim w=21.9u l=21.9u
+* 1.44 pF: 1.4 times the top less the parasitic capacitance, trimmed so that a 20 us ramp
+* releases at the slow ramp's level (2.577 V against 2.569 V at tt)
 XWIRE_TAP_DETECT TAP_DETECT VSS cparasitic c=3f
 XWIRE_TAP TAP VSS cparasitic c=3f
 XWIRE_DIV_BOTTOM DIV_BOTTOM VSS cparasitic c=3f
@@ -106,17 +120,18 @@ XWIRE_REF_MIDDLE REF_MIDDLE VSS cparasitic c=3f
 XWIRE_REF_INPUT REF_INPUT VSS cparasitic c=3f
 
 * Compare tap with VREF
-XTAIL TAIL IBIAS VSS VSS sg13_hv_nmos w=2u l=16u
-* a quarter of the IBIAS unit: 125 nA
+XTAIL TAIL IBIAS VSS VSS sg13_hv_nmos w=4u l=16u
+* half the IBIAS unit: 250 nA, twice the first cut's, for the fast brown-out
 XINPUT_REF1 VIN REF_INPUT TAIL VSS sg13_hv_nmos w=4u l=4u
 XINPUT_REF2 VIN REF_INPUT TAIL VSS sg13_hv_nmos w=4u l=4u
 * weak inversion, 32 um2 for about 2 mV of offset at the tap
 XINPUT_TAP1 MIRROR TAP TAIL VSS sg13_hv_nmos w=4u l=4u
 XINPUT_TAP2 MIRROR TAP TAIL VSS sg13_hv_nmos w=4u l=4u
 * matches the reference side; halves cross-coupled in the layout
-XMIRROR_DIODE MIRROR MIRROR VIN VIN sg13_hv_pmos w=1u l=16u
-* strong inversion, so its offset reaches the input divided by about three
-XMIRROR_OUT ABOVE MIRROR VIN VIN sg13_hv_pmos w=1u l=16u
+XMIRROR_DIODE MIRROR MIRROR VIN VIN sg13_hv_pmos w=0.5u l=4u
+* near strong inversion, so its offset reaches the input divided by about two; only 2 um2,
+* because the gate charge of MIRROR rides on VIN and sets the delay in a fast brown-out
+XMIRROR_OUT ABOVE MIRROR VIN VIN sg13_hv_pmos w=0.5u l=4u
 * matches the diode: copies the tap side's current
 XWIRE_TAIL TAIL VSS cparasitic c=3f
 XWIRE_MIRROR MIRROR VSS cparasitic c=3f
@@ -125,12 +140,24 @@ XWIRE_MIRROR MIRROR VSS cparasitic c=3f
 * ABOVE rises once the tap side carries more than half of the tail current, that is once TAP
 * exceeds VREF. Below that, and while VIN is too low for the mirror, the sink holds ABOVE low,
 * because it is fed from the IBIAS pin.
-XABOVE_SINK ABOVE IBIAS VSS VSS sg13_hv_nmos w=1u l=14u
-* 71 nA: half the tail plus the load
+XABOVE_SINK ABOVE IBIAS VSS VSS sg13_hv_nmos w=2u l=15u
+* 133 nA: half the tail plus the load
 XABOVE_LOAD ABOVE PBIAS VIN VIN sg13_hv_pmos w=1u l=8u
 * 8 nA from the PMOS reference; holds ABOVE high in the first gmin steps, where the IBIAS pin is
 * still starved
 XWIRE_ABOVE ABOVE VSS cparasitic c=3f
+
+* Sense ABOVE below VIN
+* A PMOS against a small sink turns BELOW on once ABOVE is about a threshold under VIN, so the
+* starved ABOVE node swings about 0.6 V rather than down to the NAND's threshold near VIN/2. It
+* took about 0.15 us off the falling delay at 1.8 V/us (ff_hot).
+XDECIDE_P BELOW ABOVE VIN VIN sg13_hv_pmos w=1u l=0.5u
+XDECIDE_SINK BELOW IBIAS VSS VSS sg13_hv_nmos w=1u l=16u
+* 62 nA, drawn only while the lockout holds
+XWIRE_BELOW BELOW VSS cparasitic c=3f
+XABOVE_BUFP ABOVE_BUF BELOW VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XABOVE_BUFN ABOVE_BUF BELOW VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XWIRE_ABOVE_BUF ABOVE_BUF VSS cparasitic c=3f
 
 * Sense VIN presence
 * The PMOS turns on once 0.39 of VIN exceeds its threshold, 0.9 to 1.8 V of VIN over the corners.
@@ -166,10 +193,10 @@ XWIRE_REF_LIMIT REF_LIMIT VSS cparasitic c=2f
 XREF_OKP REF_OK REF_ABSENT VIN VIN sg13_hv_pmos w=0.5u l=0.5u
 XREF_OKN REF_OK REF_ABSENT VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 * minimum inverter
-XLOCKOUT_P1 LOCKOUT_H ABOVE VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XLOCKOUT_P1 LOCKOUT_H ABOVE_BUF VIN VIN sg13_hv_pmos w=0.5u l=0.5u
 XLOCKOUT_P2 LOCKOUT_H VIN_PRESENT VIN VIN sg13_hv_pmos w=0.5u l=0.5u
 XLOCKOUT_P3 LOCKOUT_H REF_OK VIN VIN sg13_hv_pmos w=0.5u l=0.5u
-XLOCKOUT_N1 LOCKOUT_H ABOVE LOCKOUT_1 VSS sg13_hv_nmos w=1u l=0.5u
+XLOCKOUT_N1 LOCKOUT_H ABOVE_BUF LOCKOUT_1 VSS sg13_hv_nmos w=1u l=0.5u
 XLOCKOUT_N2 LOCKOUT_1 VIN_PRESENT LOCKOUT_2 VSS sg13_hv_nmos w=1u l=0.5u
 XLOCKOUT_N3 LOCKOUT_2 REF_OK VSS VSS sg13_hv_nmos w=1u l=0.5u
 * three-input NAND, light loads

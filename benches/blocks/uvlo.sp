@@ -6,7 +6,9 @@ VIN lockout block testbench
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=3.3 vddd=1.2
-.options method=gear reltol=1e-4
+* The lockout's sharp edges on the 2 us steps stopped the run on a time step at ff_hot with the
+* default truncation control, as in the por bench.
+.options method=gear reltol=1e-4 trtol=1
 
 * VIN with VDDD already up: fast to 2.45 V, 0.25 mV/us through the release and down through the
 * falling level, a hold at 2.2 V, then 2 us steps up to the supply and down to 2.0 V for the delays
