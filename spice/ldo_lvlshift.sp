@@ -118,6 +118,10 @@ XREF_LOWER REF_MIDDLE REF_INPUT VSS rhigh w=0.5u l=1344u b=0
 * 3 units
 XWIRE_REF_MIDDLE REF_MIDDLE VSS cparasitic c=3f
 XWIRE_REF_INPUT REF_INPUT VSS cparasitic c=3f
+XREF_HOLD REF_INPUT VSS cap_cmim w=10u l=10u
+* 0.15 pF: the reference side's drains sit on VIN, and a 1.8 V/us brown-out pulled REF_INPUT
+* 20 mV down through them, which delayed the decision by 0.03 us; larger would slow the
+* comparator's turn-round when VREF comes after VIN
 
 * Compare tap with VREF
 XTAIL TAIL IBIAS VSS VSS sg13_hv_nmos w=4u l=16u
@@ -140,24 +144,23 @@ XWIRE_MIRROR MIRROR VSS cparasitic c=3f
 * ABOVE rises once the tap side carries more than half of the tail current, that is once TAP
 * exceeds VREF. Below that, and while VIN is too low for the mirror, the sink holds ABOVE low,
 * because it is fed from the IBIAS pin.
-XABOVE_SINK ABOVE IBIAS VSS VSS sg13_hv_nmos w=2u l=15u
-* 133 nA: half the tail plus the load
-XABOVE_LOAD ABOVE PBIAS VIN VIN sg13_hv_pmos w=1u l=8u
-* 8 nA from the PMOS reference; holds ABOVE high in the first gmin steps, where the IBIAS pin is
-* still starved
+XABOVE_SINK ABOVE IBIAS VSS VSS sg13_hv_nmos w=2u l=14u
+* 142 nA: half the tail plus the load
+XABOVE_LOAD ABOVE PBIAS VIN VIN sg13_hv_pmos w=2u l=8u
+* 16 nA from the PMOS reference; holds ABOVE high in the first gmin steps, where the IBIAS pin is
+* still starved. With 8 nA against the doubled sink, 2 of 150 mismatch operating points of the
+* dc bench failed at ss_cold.
 XWIRE_ABOVE ABOVE VSS cparasitic c=3f
 
 * Sense ABOVE below VIN
 * A PMOS against a small sink turns BELOW on once ABOVE is about a threshold under VIN, so the
-* starved ABOVE node swings about 0.6 V rather than down to the NAND's threshold near VIN/2. It
-* took about 0.15 us off the falling delay at 1.8 V/us (ff_hot).
+* starved ABOVE node swings about 0.6 V rather than down to the NAND's threshold near VIN/2.
+* BELOW clears VIN_OK only. Driving the lockout gate with it failed 2 of 150 mismatch operating
+* points of the dc bench at ss_cold, where gmin stepping pulled ABOVE that far below VIN.
 XDECIDE_P BELOW ABOVE VIN VIN sg13_hv_pmos w=1u l=0.5u
 XDECIDE_SINK BELOW IBIAS VSS VSS sg13_hv_nmos w=1u l=16u
-* 62 nA, drawn only while the lockout holds
+* 62 nA, drawn only while ABOVE is low
 XWIRE_BELOW BELOW VSS cparasitic c=3f
-XABOVE_BUFP ABOVE_BUF BELOW VIN VIN sg13_hv_pmos w=0.5u l=0.5u
-XABOVE_BUFN ABOVE_BUF BELOW VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-XWIRE_ABOVE_BUF ABOVE_BUF VSS cparasitic c=3f
 
 * Sense VIN presence
 * The PMOS turns on once 0.39 of VIN exceeds its threshold, 0.9 to 1.8 V of VIN over the corners.
@@ -193,10 +196,11 @@ XWIRE_REF_LIMIT REF_LIMIT VSS cparasitic c=2f
 XREF_OKP REF_OK REF_ABSENT VIN VIN sg13_hv_pmos w=0.5u l=0.5u
 XREF_OKN REF_OK REF_ABSENT VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 * minimum inverter
-XLOCKOUT_P1 LOCKOUT_H ABOVE_BUF VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XLOCKOUT_P1 LOCKOUT_H ABOVE VIN VIN sg13_hv_pmos w=0.5u l=0.5u
 XLOCKOUT_P2 LOCKOUT_H VIN_PRESENT VIN VIN sg13_hv_pmos w=0.5u l=0.5u
 XLOCKOUT_P3 LOCKOUT_H REF_OK VIN VIN sg13_hv_pmos w=0.5u l=0.5u
-XLOCKOUT_N1 LOCKOUT_H ABOVE_BUF LOCKOUT_1 VSS sg13_hv_nmos w=1u l=0.5u
+XLOCKOUT_N1 LOCKOUT_H ABOVE LOCKOUT_1 VSS sg13_hv_nmos w=0.5u l=0.5u
+* half width: less load on the starved ABOVE node
 XLOCKOUT_N2 LOCKOUT_1 VIN_PRESENT LOCKOUT_2 VSS sg13_hv_nmos w=1u l=0.5u
 XLOCKOUT_N3 LOCKOUT_2 REF_OK VSS VSS sg13_hv_nmos w=1u l=0.5u
 * three-input NAND, light loads
@@ -231,11 +235,18 @@ XPD_FORCE PD_LATCH_B FORCE VSS VSS sg13_hv_nmos w=1u l=0.5u
 
 * Pass VIN_OK to VDDD
 * A VIN-domain node is undefined while VIN is low, so the VDDD side defaults to low: the follower can
-* only raise SENSE_VDDD while VALID_H is high, and the leak holds it low when VIN is absent.
-XOK_FOLLOW VDDD VALID_H SENSE_VDDD VSS sg13_hv_nmos w=1u l=0.5u
-* VALID_H at 2.35 V or more passes the whole of VDDD
+* only raise SENSE_VDDD while OK_H is high, and the leak holds it low when VIN is absent.
+XOK_NORP1 OK_1 LOCKOUT_H VIN VIN sg13_hv_pmos w=1u l=0.5u
+XOK_NORP2 OK_H BELOW OK_1 VIN sg13_hv_pmos w=1u l=0.5u
+XOK_NORN1 OK_H LOCKOUT_H VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XOK_NORN2 OK_H BELOW VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+* OK_H is VALID_H cut short by BELOW
+XWIRE_OK_H OK_H VSS cparasitic c=3f
+XOK_FOLLOW VDDD OK_H SENSE_VDDD VSS sg13_hv_nmos w=1u l=0.5u
+* OK_H at 2.35 V or more passes the whole of VDDD
 XOK_CLEAR SENSE_VDDD LOCKOUT_H VSS VSS sg13_hv_nmos w=1u l=0.5u
-* clears VIN_OK as soon as the lockout trips
+XOK_CLEAR_FAST SENSE_VDDD BELOW VSS VSS sg13_hv_nmos w=1u l=0.5u
+* clear VIN_OK as soon as the lockout or BELOW trips
 XOK_LEAK SENSE_VDDD VDDD VSS VSS sg13_hv_nmos w=0.3u l=400u
 * about 10 nA from VDDD while VIN_OK is high; one device, because the inner nodes of a stack of
 * four stalled the transient operating point of the regulator benches
