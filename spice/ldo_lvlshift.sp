@@ -124,8 +124,9 @@ XREF_HOLD REF_INPUT VSS cap_cmim w=10u l=10u
 * comparator's turn-round when VREF comes after VIN
 
 * Compare tap with VREF
-XTAIL TAIL IBIAS VSS VSS sg13_hv_nmos w=4u l=16u
-* half the IBIAS unit: 250 nA, twice the first cut's, for the fast brown-out
+XTAIL TAIL IBIAS VSS VSS sg13_hv_nmos w=2u l=16u
+* a quarter of the IBIAS unit: 125 nA; twice as much made the dc bench's operating points at
+* ss_cold and 2.7 V fall back to the transient operating point, and some failed
 XINPUT_REF1 VIN REF_INPUT TAIL VSS sg13_hv_nmos w=4u l=4u
 XINPUT_REF2 VIN REF_INPUT TAIL VSS sg13_hv_nmos w=4u l=4u
 * weak inversion, 32 um2 for about 2 mV of offset at the tap
@@ -139,17 +140,20 @@ XMIRROR_OUT ABOVE MIRROR VIN VIN sg13_hv_pmos w=0.5u l=4u
 * matches the diode: copies the tap side's current
 XWIRE_TAIL TAIL VSS cparasitic c=3f
 XWIRE_MIRROR MIRROR VSS cparasitic c=3f
+XASSIST MIRROR VSS cap_cmim w=4u l=4u
+* 24 fF: as VIN falls, the mirror's gate is held back and its current drops by 24 fF times the
+* slope, 36 nA at 1.5 V/us, so a fast brown-out trips early. A dip from 3.6 to 2.5 V in 1 us
+* does not trip at any corner; with 7 um a side it did at ff.
 
 * Decide against half the tail
 * ABOVE rises once the tap side carries more than half of the tail current, that is once TAP
 * exceeds VREF. Below that, and while VIN is too low for the mirror, the sink holds ABOVE low,
 * because it is fed from the IBIAS pin.
-XABOVE_SINK ABOVE IBIAS VSS VSS sg13_hv_nmos w=2u l=14u
-* 142 nA: half the tail plus the load
-XABOVE_LOAD ABOVE PBIAS VIN VIN sg13_hv_pmos w=2u l=8u
-* 16 nA from the PMOS reference; holds ABOVE high in the first gmin steps, where the IBIAS pin is
-* still starved. With 8 nA against the doubled sink, 2 of 150 mismatch operating points of the
-* dc bench failed at ss_cold.
+XABOVE_SINK ABOVE IBIAS VSS VSS sg13_hv_nmos w=1u l=14u
+* 71 nA: half the tail plus the load
+XABOVE_LOAD ABOVE PBIAS VIN VIN sg13_hv_pmos w=1u l=8u
+* 8 nA from the PMOS reference; holds ABOVE high in the first gmin steps, where the IBIAS pin is
+* still starved
 XWIRE_ABOVE ABOVE VSS cparasitic c=3f
 
 * Sense ABOVE below VIN
