@@ -30,7 +30,7 @@ CFAULT FAULT 0 10f
 
 .control
 save v(vin) v(vout) v(pgood) v(fault) v(vddd) v(xdut.vin_ok)
-tran 50n 86u 0 50n
+tran 20n 86u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata por.dat v(vin) v(vout) v(pgood) v(fault)
