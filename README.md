@@ -33,15 +33,17 @@ built yet, and `signoff/pending` lists them with every row that is not met.
 ## Results
 
 Figures are the worst over the five corners of the locked limits (tt; ss at 2.7 V, -40 and
-125 C; ff at 3.6 V, -40 and 125 C) from the run of `signoff run` on the three configurations on a
-clean clone of commit 4ef9b83, started on 2026-12-25 at 18:34 UTC. The error amplifier and the
+125 C; ff at 3.6 V, -40 and 125 C) from the run of `signoff run signoff/notaf_ldo.toml` in the
+work tree at commit e9fd38e, started on 2026-12-25 at 23:24 UTC, and for the power-on rows from
+`signoff sim signoff/notaf_ldo.toml por` at commit 431d783 (the same circuits, a shorter
+maximum step in that bench). The error amplifier and the
 comparator are their extracted layouts (Magic, capacitance only); the other blocks are
 schematics with junction areas and estimated wire loads, and the sequencer is kit cells at
 transistor level. The datasheet, `doc/datasheet.md`, gives each corner.
 
 | Row | Specification | Worst figure | View |
 |---|---|---|---|
-| VOUT, 10 uA to 2 mA, 2.7 to 3.6 V, 10 mismatch samples | 1.152 to 1.248 V | 1.188 to 1.212 V (ss_hot, ff_hot) | extracted core |
+| VOUT, 10 uA to 2 mA, 2.7 to 3.6 V, 10 mismatch samples | 1.152 to 1.248 V | 1.187 to 1.210 V (ss_hot, ff_hot) | extracted core |
 | Phase margin at 10 uA, 200 uA, 2 mA (Tian injection) | at least 45 deg | 57.3 deg (ff_cold, 10 uA) | extracted core |
 | Undershoot, 10 uA to 1 mA in 5 us | at most 100 mV | 78.4 mV (ff_hot) | extracted core |
 | Wake-up at 1 mA, EN to VOUT within 2 % and PGOOD high | at most 30 us | 18.8 us (ss_cold) | extracted core, logic in cells |
@@ -51,11 +53,12 @@ transistor level. The datasheet, `doc/datasheet.md`, gives each corner.
 | Quiescent current at 10 uA and 1 mA, tt | at most 12 uA | 8.28 uA | extracted core |
 | Power-down VIN current at 125 C | at most 1 uA | 0.376 uA (ff_hot) | extracted core, logic in cells |
 | VOUT peak, VIN ramped with EN high and after a brown-out (own rows) | at most 1.32 V | 1.228 V (ff_hot, dip to 2.5 V) | extracted core, logic in cells |
-| PGOOD while VOUT is below 93 %, VIN ramp, brown-out and dip (own row) | at most 0.1 of VDDD | 1.04 (ss_cold, brown-out): not met | extracted core, logic in cells |
+| PGOOD while VOUT is below 93 %, VIN ramp, brown-out and dip (own row) | at most 0.1 of VDDD | 0.000043 (ff_hot) | extracted core, logic in cells |
 | Wake-up model against transistors | within 15 % | not built | model |
 
-The drawn blocks pass their own configurations: DRC clean, LVS match, phase margin (ldo_ea) and
-wake-up time (ldo_pgood) met with the block extracted. ldo_ea covers 4383.5 um2 and ldo_pgood
+The drawn blocks pass their own configurations (run on a clean clone of commit 4ef9b83; neither
+block has changed since): DRC clean, LVS match, phase margin (ldo_ea) and wake-up time
+(ldo_pgood) met with the block extracted. ldo_ea covers 4383.5 um2 and ldo_pgood
 1731.9 um2.
 
 ## Use

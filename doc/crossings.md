@@ -16,9 +16,12 @@ Every figure here is from the schematic of the block the bench names, run on 202
 
 ## Results
 
-The last runs, on the circuits of commit 4ef9b83: uvlo, lvlshift and loop from 18:36 to 18:48
-UTC, bias, hold and pgood from 18:49 to 18:53 UTC. The loop bench simulates the whole regulator
-with the other blocks as schematics.
+The last runs: loop from 18:36 to 18:48 UTC and bias, hold and pgood from 18:49 to 18:53 UTC, on
+the circuits of commit 4ef9b83; uvlo and lvlshift from 23:23 to 23:24 UTC on commit e9fd38e,
+after the lockout's divider and comparator were changed for a fast brown-out
+(`doc/failures/por-pgood-brownout.md`). The loop bench simulates the whole regulator with the
+other blocks as schematics, so its runs hold the earlier lockout, which sets none of its
+figures.
 
 | Row | Limit | ss_cold | ff_hot_low | sf_cold | ss_hot_bcs | ff_cold_wcs | Unit |
 |---|---|---|---|---|---|---|---|
@@ -32,13 +35,13 @@ with the other blocks as schematics.
 | pgood_response | at most 1 | 0.282 | 0.312 | 0.345 | 0.312 | 0.343 | us |
 | pgood_edges | exactly 2 | 2 | 2 | 2 | 2 | 2 | |
 | shifter_flip | at most 20 | 4.27 | 5.44 | 2.94 | 6.61 | 2.41 | ns |
-| uvlo_rise | 2.5 to 2.65 | 2.5698 | 2.5692 | 2.5692 | 2.5704 | 2.5685 | V |
-| uvlo_fall | 2.35 to 2.45 | 2.3915 | 2.3919 | 2.3915 | 2.3929 | 2.3903 | V |
+| uvlo_rise | 2.5 to 2.65 | 2.5687 | 2.5691 | 2.5686 | 2.5702 | 2.5675 | V |
+| uvlo_fall | 2.35 to 2.45 | 2.3947 | 2.3966 | 2.3947 | 2.3968 | 2.3940 | V |
 | VIN_OK below 2.35 V of VIN | at most 0.1 | 6e-9 | 2.5e-5 | 3.5e-8 | 9.2e-7 | 1.2e-7 | V |
-| VIN_OK with VREF at 0 V | at most 0.1 | 6e-9 | 2.5e-5 | 3.6e-8 | 9.2e-7 | 1.2e-7 | V |
+| VIN_OK with VREF at 0 V | at most 0.1 | 6e-9 | 2.5e-5 | 3.5e-8 | 9.2e-7 | 1.2e-7 | V |
 
-The uvlo rows were read from the run logs (build/crossings/uvlo_CORNER.log), because the crossing
-configuration did not hold them in that run; it holds them now.
+The uvlo and lvlshift rows of the runs on commit 4ef9b83 were met as well (uvlo_rise 2.5685 to
+2.5704 V, uvlo_fall 2.3903 to 2.3929 V, the same shifter edges).
 
 ## What the crossings found
 

@@ -6,12 +6,14 @@ The error amplifier with its compensation network (ldo_ea) and the power-good co
 (ldo_pgood) are drawn. Every figure below comes from the regulator's benches with those two
 blocks as their extracted netlists (Magic, capacitance only) and the other blocks as schematics
 (kit transistors with junction areas and estimated wire loads, the sequencer as kit cells at
-transistor level). They come from one run of `signoff run` on the three configurations in
-`signoff/` on a clean clone of commit 4ef9b83, started on 2026-12-25 at 18:34 UTC: SIGNOFF PASS for
-`notaf_ldo_ea` and `notaf_ldo_pgood`, and for `notaf_ldo` every row met but the five rows whose
-parts are not built yet, por_pgood_early (not met, below) and the four pgood block rows at
-ff_cold, where that run stopped on a time step (see the note under Blocks). No figure here comes
-from the real-number model, which is not built yet.
+transistor level). They come from the run of `signoff run signoff/notaf_ldo.toml` in the work tree at commit
+e9fd38e, started on 2026-12-25 at 23:24 UTC, where every row was met but the five rows whose parts
+are not built yet and the por rows at ss_cold, where that run stopped on a time step. The por
+rows at every corner come from `signoff sim signoff/notaf_ldo.toml por` at commit 431d783, whose
+bench takes a shorter maximum step and whose circuits are those of e9fd38e.
+The drawn blocks' own configurations, `notaf_ldo_ea` and `notaf_ldo_pgood`, ended SIGNOFF PASS in
+the run on a clean clone of commit 4ef9b83 (18:34 UTC); neither block has changed since. No figure
+here comes from the real-number model, which is not built yet.
 
 Corners are those of the locked limits: tt at 3.3 V and 27 C; ss_cold and ss_hot at 2.7 V and
 -40 C and 125 C; ff_hot and ff_cold at 3.6 V and 125 C and -40 C; resistor and capacitor corners
@@ -23,39 +25,45 @@ corners are in `doc/crossings.md`.
 
 VREF 1.0 V through 10 kOhm; IBIAS 500 nA with 20 MOhm and 1 pF of source shunt; 200 pF of
 cap_cmim at VOUT, VSENSE joined to VOUT through 1 Ohm; CLK 1 MHz; logic inputs through 1 kOhm.
-VREF and IBIAS must be present before VIN passes 2.35 V, or come within tens of microseconds: with
-VIN held just under 2.35 V and VREF rising over a millisecond, VIN_OK can rise early
-(`doc/failures/uvlo.md`).
+VREF and IBIAS must be present before VIN rises, or VIN must rise no faster than 25 mV/us until
+they are. With VREF absent and VIN rising in 20 us to 2.34 V, VIN_OK rose early (tt, ss_hot and
+ff_hot); with VIN held just under 2.35 V and VREF rising over a millisecond, VIN_OK can rise early
+too (`doc/failures/uvlo.md`).
 
 ## Start-up and supplies
 
 The macro stays in power-down until VIN is valid. A lockout compares a divider of VIN with VREF.
-VIN_OK, at VDDD level, rises at 2.55 to 2.58 V of VIN and falls at 2.38 to 2.40 V (tt with
-mismatch; 2.57 and 2.39 V at every corner). While it is low the sequencer is held in OFF, CMP is
+VIN_OK, at VDDD level, rises at 2.55 to 2.59 V of VIN and falls at 2.38 to 2.41 V (tt with
+mismatch; 2.57 V and 2.39 to 2.40 V at every corner). On a 2 us step it falls 0.23 to 0.31 us
+after VIN passes the falling level (uvlo bench, `signoff sim signoff/notaf_ldo.toml uvlo` at
+e9fd38e). While it is low the sequencer is held in OFF, CMP is
 held low and the analog blocks are forced into power-down, whatever EN says. You can therefore
 raise EN before VIN. After a brown-out below the falling level the macro restarts with a soft
 start.
 
 | Figure (por bench: VIN from 0 V in 20 us with EN high, 1.8 V for 5 us, 2.5 V for 5 us, 1 mA) | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Unit |
 |---|---|---|---|---|---|---|---|
-| VOUT peak on power-on (own row) | at most 1.32 | 1.198 | 1.188 | 1.195 | 1.198 | 1.198 | V |
-| VOUT peak after the brown-out (own row) | at most 1.32 | 1.198 | 1.188 | 1.195 | 1.198 | 1.198 | V |
+| VOUT peak on power-on (own row) | at most 1.32 | 1.197 | 1.190 | 1.192 | 1.198 | 1.198 | V |
+| VOUT peak after the brown-out (own row) | at most 1.32 | 1.197 | 1.190 | 1.193 | 1.198 | 1.198 | V |
 | VOUT peak after the dip to 2.5 V (own row) | at most 1.32 | 1.220 | 1.203 | 1.205 | 1.228 | 1.223 | V |
-| PGOOD while VOUT is below 93 %, share of VDDD (own row) | at most 0.1 | 1.03 | 1.04 | 1.01 | 1.00 | 0.000003 | |
+| PGOOD while VOUT is below 93 %, share of VDDD (own row) | at most 0.1 | 0.000003 | 0.000002 | 0.000003 | 0.000043 | 0.000003 | |
 | PGOOD before the dip and at the end (own rows) | at least 0.6 | 1.2 | 1.08 | 1.08 | 1.32 | 1.32 | V |
 | FAULT, highest over the run (own row) | at most 0.1 | 0.0006 | 0.0005 | 0.0005 | 0.0008 | 0.0007 | V |
 
-PGOOD is clean on power-on and through the dip. In the brown-out, VIN falls at 1.5 V/us, VOUT leaves
-93 % about 0.45 us after VIN passes the lockout's falling level, and VIN_OK follows about 1.1 us
-after it, so PGOOD stays high for about 0.6 us. This row is not met and stands in
-`signoff/pending` (`doc/failures/por-pgood-brownout.md`).
+PGOOD is clean on power-on, through the brown-out and through the dip. In the brown-out VIN falls
+at 0.9 to 1.8 V/us, and VOUT leaves 93 % as early as 0.17 us after VIN passes the lockout's
+falling level (ff_hot), so the lockout clears VIN_OK within 0.11 to 0.18 us of that level on a
+1 us edge (a bench of the lockout alone, `doc/failures/por-pgood-brownout.md`). Because its
+mirror's current drops with VIN's slope, the lockout trips early on a steep fall, by hand from
+about 2 V/us at tt; a dip from 3.6 to 2.5 V in 1 us does not trip it. PGOOD first rises
+25.5 to 37.5 us after VIN starts, so the brown-out at 42 us starts from regulation.
 
 ## Regulation
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Unit |
 |---|---|---|---|---|---|---|---|
-| VOUT, 10 uA to 2 mA, both VIN ends, mismatch samples: least | at least 1.152 | 1.190 | 1.190 | 1.188 | 1.190 | 1.191 | V |
-| VOUT, same: greatest | at most 1.248 | 1.211 | 1.210 | 1.212 | 1.212 | 1.210 | V |
+| VOUT, 10 uA to 2 mA, both VIN ends, mismatch samples: least | at least 1.152 | 1.190 | 1.190 | 1.187 | 1.189 | 1.191 | V |
+| VOUT, same: greatest | at most 1.248 | 1.208 | 1.207 | 1.209 | 1.210 | 1.207 | V |
 | Phase margin, least of 10 uA, 200 uA and 2 mA | at least 45 | 60.1 | 62.3 | 60.9 | 64.8 | 57.3 | deg |
 | Undershoot, 10 uA to 1 mA in 5 us | at most 100 | 52.6 | 56.7 | 70.1 | 78.4 | 48.1 | mV |
 | Overshoot, 1 mA to 10 uA in 5 us (own row) | at most 120 | 67.1 | 79.8 | 87.1 | 62.7 | 55.5 | mV |
@@ -82,27 +90,23 @@ Most of the power-down current is the lockout, which must watch VIN in power-dow
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Unit |
 |---|---|---|---|---|---|---|---|
-| VOUT at which CMP rises (93 %), nominal | 1.104 to 1.128 | 1.1205 | 1.1203 | 1.1199 | 1.1202 | 1.1205 (note) | V |
+| VOUT at which CMP rises (93 %), nominal | 1.104 to 1.128 | 1.1205 | 1.1203 | 1.1199 | 1.1202 | 1.1205 | V |
 | Same, 10 mismatch samples at tt | 1.104 to 1.128 | 1.116 to 1.127 | | | | | V |
-| VOUT at which CMP falls (87 %), nominal | 1.032 to 1.056 | 1.0409 | 1.0407 | 1.0399 | 1.0408 | 1.0419 (note) | V |
+| VOUT at which CMP falls (87 %), nominal | 1.032 to 1.056 | 1.0409 | 1.0407 | 1.0399 | 1.0408 | 1.0419 | V |
 | Same, 10 mismatch samples at tt | 1.032 to 1.056 | 1.033 to 1.044 | | | | | V |
-| CMP fall after 20 mV of overdrive | at most 1 | 0.48 | 0.39 | 0.47 | 0.57 | 0.46 (note) | us |
-| CMP edges on a slow ramp through both thresholds | exactly 2 | 2 | 2 | 2 | 2 | 2 (note) | |
-| CMP with the bias off | at most 100 | 0.000013 | 0.0000016 | 0.000039 | 0.00017 | 0.000026 (note) | mV |
-| CMP with VIN_OK low, bias on, VOUT at 1.2 V | at most 100 | 0.0052 | 0.0050 | 0.0145 | 0.0076 | 0.0022 (note) | mV |
+| CMP fall after 20 mV of overdrive | at most 1 | 0.48 | 0.39 | 0.48 | 0.58 | 0.46 | us |
+| CMP edges on a slow ramp through both thresholds | exactly 2 | 2 | 2 | 2 | 2 | 2 | |
+| CMP with the bias off | at most 100 | 0.000013 | 0.0000016 | 0.000039 | 0.00017 | 0.000026 | mV |
+| CMP with VIN_OK low, bias on, VOUT at 1.2 V | at most 100 | 0.0052 | 0.0050 | 0.0145 | 0.0076 | 0.0022 | mV |
 | Bias: tail units within 2 % after enable | at most 1 | 0.66 | 0.85 | 0.73 | 0.47 | 0.56 | us |
 | Bias: least VDS margin of the cascoded outputs | at least 100 | 412 | 670 | 343 | 143 | 384 | mV |
 | Slowest level-shifter edge | at most 20 | 3.6 | 4.3 | 6.8 | 3.9 | 2.3 | ns |
-| Lockout release, nominal | 2.5 to 2.65 | 2.569 | 2.570 | 2.571 | 2.569 | 2.568 | V |
-| Lockout fall, nominal | 2.35 to 2.45 | 2.391 | 2.391 | 2.392 | 2.392 | 2.391 | V |
+| Lockout release, nominal | 2.5 to 2.65 | 2.569 | 2.569 | 2.570 | 2.569 | 2.568 | V |
+| Same, 10 mismatch samples at tt | 2.5 to 2.65 | 2.550 to 2.587 | | | | | V |
+| Lockout fall, nominal | 2.35 to 2.45 | 2.395 | 2.395 | 2.397 | 2.397 | 2.394 | V |
+| Same, 10 mismatch samples at tt | 2.35 to 2.45 | 2.378 to 2.411 | | | | | V |
 | Divider hold margin, nominal | at least 30 | 95.9 | 73.9 | 135.8 | 134.1 | 72.0 | mV |
 | Same, 10 mismatch samples at tt | at least 30 | 94.1 to 98.3 | | | | | mV |
-
-Note: in the run named above, the pgood block bench stopped on a time step at ff_cold (the taps'
-10 ns steps, with the drawn comparator), so its four rows that hold every corner were not judged
-there. The bench now solves with more iterations a step and a tight truncation control. The
-ff_cold figures marked (note) come from a hand run of that run's ff_cold deck with those options
-(ngspice, extracted comparator). The other corners' figures are from the run's own pgood decks.
 
 ## Layout
 

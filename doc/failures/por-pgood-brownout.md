@@ -13,9 +13,9 @@ Cause, found by saving the lockout's inner nodes in a copy of the tt deck of tha
 
 - TAP lagged VIN by about 4 us. The 26 MOhm divider carries about 0.35 pF at TAP (the rhigh
   segments' own capacitance to the substrate and the gates of the input pair), against 6.6 MOhm
-  seen from TAP. When VIN reached 1.8 V, TAP was still 0.25 V above VREF, and the lockout tripped
+  seen from TAP. When VIN reached 1.8 V, TAP was still 0.34 V above VREF, and the lockout tripped
   only on its coarse VIN-present detector.
-- With TAP following, the comparator still needed 0.35 to 0.4 us: the gate charge of the long
+- With TAP following, the comparator still needed 0.56 us at tt: the gate charge of the long
   mirror rides on VIN and holds the mirror on while VIN falls, and the decision node, fed by
   71 nA, had to swing from VIN down to the NAND's threshold near VIN/2.
 
@@ -28,19 +28,29 @@ Attempts:
    too small against the parasitic 0.35 pF, so TAP still lagged, and the switched decision
    current did not track the switched tail, which broke the hysteresis in the uvlo bench.
 3. Capacitors across both halves of the divider (1.35 pF and 1.44 pF, ratio set with the
-   parasitic capacitance counted), the mirror cut to 0.5 um by 4 um, the tail doubled to 250 nA
-   with its decision sink, and a PMOS sense stage that flips once the decision node is a
-   threshold under VIN. A scratch bench of the lockout alone (VIN to 1.8 V in 1 us) gives VIN_OK
-   0.13 to 0.15 us after VIN passes the falling level at the five corners, against 0.94 us
-   before. The por bench then met por_pgood_early at every corner.
+   parasitic capacitance counted), the mirror cut to 0.5 um by 4 um, 24 fF from the mirror's
+   gate to ground, which cuts the mirror's current by the capacitance times VIN's slope, 0.15 pF
+   on the comparator's reference input, which the reference side's drains pulled 20 mV down at
+   1.8 V/us, and a PMOS sense stage (BELOW) that clears VIN_OK through the VDDD follower's gate
+   once the decision node is a threshold under VIN. A scratch bench of the lockout alone (VIN
+   to 1.8 V in 1 us) gives VIN_OK 0.11 to 0.18 us after VIN passes the falling level at the
+   five corners, against 0.94 us before.
 
-Each part was needed. Capacitors alone gave 0.56 us at tt. With the mirror and the doubled tail,
-ff_hot still gave 0.25 us, while its VOUT fell below 93 % about 0.17 us after the crossing,
-because at 1.8 V/us the loop lets VOUT sag before dropout. The sense stage brought ff_hot to 0.13
-us.
+Each part was needed. Capacitors alone gave 0.56 us at tt, and ff_hot, where VOUT falls below
+93 % about 0.17 us after the crossing because at 1.8 V/us the loop lets VOUT sag before
+dropout, needed the rest. Two versions on the way were dropped because ngspice's operating
+point suffered. With BELOW driving the lockout gate, 2 of 150 mismatch operating points of the
+dc bench failed at ss_cold (`signoff run` on commit 6dc2add), because gmin stepping pulled the
+decision node that far under VIN and the whole regulator toggled on the way. With twice the
+tail current and its sink instead of the slope capacitor, every operating point at ss_cold and
+2.7 V fell back to the transient operating point and 3 of 150 failed (commit 4723c90); hand runs
+of four of them at 1 mA found 1.5 times the tail enough for the fallback.
 
-Cost: the lockout draws 0.57 uA from VIN at tt (0.36 uA before), within its budget of 0.6 uA at
-the typical corner, and 0.69 uA at ff_hot. The power-down and quiescent rows take it in. The
-slow-ramp levels are unchanged (2.570 and 2.397 V at every corner) and the uvlo bench's falling
-delay is 0.22 to 0.27 us (was 1.05 us at tt). A 20 us ramp now releases at 2.55 to 2.66 V, where
-the lagging TAP had released near 3.2 V at tt.
+Cost: the slope capacitor makes the lockout trip early on any steep fall. By hand, with VIN
+well above the falling level it holds up to about 2.2 V/us at tt (54 nA between the tail's
+125 nA and the sink's 71 nA, against 24 fF); in the scratch bench a dip from 3.6 to 2.5 V in 1 us
+did not trip at any corner, while 7 um a side did at ff. The lockout's current is unchanged.
+The slow-ramp levels moved by a few mV (2.568 to 2.570 V and 2.394 to 2.397 V at the five
+corners, 2.550 to 2.587 V and 2.378 to 2.411 V with mismatch at tt), and the uvlo bench's
+falling delay is 0.23 to 0.31 us (1.05 us before, at tt). A 20 us ramp releases at 2.60 to
+2.73 V, where the lagging TAP had released near 3.2 V at tt.

@@ -15,7 +15,15 @@ ldo_lvlshift at the corner named, output not kept) while the lockout was designe
   now two 4 um by 4 um devices, which gives 4.5 mV from the transistors and 2.9 mV from the
   resistors.
 - 0.62 uA from VIN at ff_hot with a 15 MOhm divider, against 0.6 uA for the lockout and its
-  detectors. The divider is now 26 MOhm, and the block draws 0.47 uA there.
+  detectors. The divider is now 26 MOhm, and the block draws 0.48 uA there.
+- VIN_OK rose at 2.34 V of VIN with VREF absent, when VIN came up in 20 us (tt, ss_hot and
+  ff_hot, in a scratch bench of the lockout alone with VREF stepped in 80 us later). The delay
+  capacitor of the VREF-present detector charges at 7.5 nA (50 mV/us), so its output lagged the
+  ramp of 0.12 V/us and read VREF as present; the uvlo bench's ramp of 25 mV/us without VREF
+  is followed. A second copy of the detector without the
+  capacitor, either one holding the lockout, closed it in that bench, but 2 of 4 mismatch
+  operating points of the dc bench at ss_cold then failed (hand runs of the sign-off decks at
+  1 mA), so it was taken out. This case is open and stands among the operating conditions.
 
 A slow VREF ramp is not covered: with VIN held at 2.34 V and VREF rising over 1 ms, VIN_OK is
 high while VREF lies between the detector's threshold (0.66 V at ff_hot to 0.90 V at ss_cold) and
