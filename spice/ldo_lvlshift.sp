@@ -92,8 +92,8 @@ XDIV_CTOP2 VIN TAP cap_cmim w=21.2u l=21.2u
 * ratio by little; two plates of at most 30 um a side
 XDIV_CBOT1 TAP VSS cap_cmim w=21.9u l=21.9u
 XDIV_CBOT2 TAP VSS cap_cmim w=21.9u l=21.9u
-* 1.44 pF: 1.4 times the top less the parasitic capacitance, trimmed so that a 20 us ramp
-* releases at the slow ramp's level (2.577 V against 2.569 V at tt)
+* 1.44 pF: 1.4 times the top less the parasitic capacitance, trimmed with the first comparator
+* so that a 20 us ramp released at the slow ramp's level (2.577 V against 2.569 V at tt)
 XWIRE_TAP_DETECT TAP_DETECT VSS cparasitic c=3f
 XWIRE_TAP TAP VSS cparasitic c=3f
 XWIRE_DIV_BOTTOM DIV_BOTTOM VSS cparasitic c=3f
@@ -134,8 +134,8 @@ XINPUT_TAP1 MIRROR TAP TAIL VSS sg13_hv_nmos w=4u l=4u
 XINPUT_TAP2 MIRROR TAP TAIL VSS sg13_hv_nmos w=4u l=4u
 * matches the reference side; halves cross-coupled in the layout
 XMIRROR_DIODE MIRROR MIRROR VIN VIN sg13_hv_pmos w=0.5u l=4u
-* near strong inversion, so its offset reaches the input divided by about two; only 2 um2,
-* because the gate charge of MIRROR rides on VIN and sets the delay in a fast brown-out
+* only 2 um2, because the gate charge of MIRROR rides on VIN and sets the delay in a fast
+* brown-out
 XMIRROR_OUT ABOVE MIRROR VIN VIN sg13_hv_pmos w=0.5u l=4u
 * matches the diode: copies the tap side's current
 XWIRE_TAIL TAIL VSS cparasitic c=3f

@@ -17,7 +17,9 @@ were in:
   the sequencer in the brown-out (`signoff run signoff/notaf_ldo.toml` on commit e9fd38e; the
   same on commit 4723c90 at tt, 58.5 us). A hand run of that deck to 46 us stalled at the same
   point with a maximum step of 50 ns, with itl4 100 and with trtol 2, and passed with 30 ns and
-  20 ns. The bench now takes 20 ns.
+  20 ns. The bench now takes 20 ns. `signoff sim signoff/notaf_ldo.toml por --corner tt` then
+  took 4.9 min with the extraction, alone on the machine, and the five corners side by side
+  5.7 min; the run was shortened from 101 to 86 us of simulated time for that.
 - The uvlo block bench at ff_hot, at 2251 us, on node bias_en, where VIN_OK rises on the 2 us
   step, once the lockout's comparator had been made faster (`signoff sim signoff/notaf_ldo.toml
   uvlo`). A hand run of that deck passed with trtol 1 and failed with itl4 50 alone; the bench
