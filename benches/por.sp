@@ -64,7 +64,7 @@ let pgood_end_v = pgood_end + 0*run_end
 let fault_max_v = fault_high + 0*run_end
 print pgood_back_v pgood_end_v fault_max_v
 
-* first PGOOD edge and the VIN at which it came
+* time of the first PGOOD edge
 meas tran t_pgood_first when v(pgood)=$&half rise=1
 let t_pgood_first_us = t_pgood_first*1e6 + 0*run_end
 print t_pgood_first_us

@@ -92,8 +92,9 @@ XDIV_CTOP2 VIN TAP cap_cmim w=21.2u l=21.2u
 * ratio by little; two plates of at most 30 um a side
 XDIV_CBOT1 TAP VSS cap_cmim w=21.9u l=21.9u
 XDIV_CBOT2 TAP VSS cap_cmim w=21.9u l=21.9u
-* 1.44 pF: 1.4 times the top less the parasitic capacitance, trimmed with the first comparator
-* so that a 20 us ramp released at the slow ramp's level (2.577 V against 2.569 V at tt)
+* 1.44 pF: the ratio with the parasitic capacitance counted asks for 1.54 pF; trimmed with the
+* first comparator so that a 20 us ramp released at the slow ramp's level (2.577 V against
+* 2.569 V at tt)
 XWIRE_TAP_DETECT TAP_DETECT VSS cparasitic c=3f
 XWIRE_TAP TAP VSS cparasitic c=3f
 XWIRE_DIV_BOTTOM DIV_BOTTOM VSS cparasitic c=3f

@@ -51,12 +51,15 @@ start.
 | FAULT, highest over the run (own row) | at most 0.1 | 0.0006 | 0.0005 | 0.0005 | 0.0008 | 0.0007 | V |
 
 PGOOD is clean on power-on, through the brown-out and through the dip. In the brown-out VIN falls
-at 0.9 to 1.8 V/us, and VOUT leaves 93 % as early as 0.17 us after VIN passes the lockout's
-falling level (ff_hot), so the lockout clears VIN_OK within 0.11 to 0.18 us of that level on a
-1 us edge (a bench of the lockout alone, `doc/failures/por-pgood-brownout.md`). Because its
-mirror's current drops with VIN's slope, the lockout trips early on a steep fall, by hand from
-about 2 V/us at tt; a dip from 3.6 to 2.5 V in 1 us does not trip it. PGOOD first rises
-25.5 to 37.5 us after VIN starts, so the brown-out at 42 us starts from regulation.
+at 0.9 to 1.8 V/us, and VIN_OK, with PGOOD, falls 0.12 to 0.26 us after VIN passes 2.39 V (read
+from the por waveforms of the CI run on commit a48e43f, which has these circuits). The sequencer's
+reset then powers the regulator down, and VOUT passes 93 % 2 to 14 ns after PGOOD has fallen; PGOOD
+leads because the same reset drives both. With the earlier, slower lockout, VOUT sagged under 93 %
+about 0.17 us after the crossing at ff_hot from the line edge alone
+(`doc/failures/por-pgood-brownout.md`). Because its mirror's current drops with VIN's slope, the
+lockout trips early on a steep fall, by hand from about 2 V/us at tt; a dip from 3.6 to 2.5 V in 1
+us does not trip it. PGOOD first rises 25.5 to 37.5 us after VIN starts, so the brown-out at 42 us
+starts from regulation.
 
 ## Regulation
 

@@ -54,3 +54,9 @@ The slow-ramp levels moved by a few mV (2.568 to 2.570 V and 2.394 to 2.397 V at
 corners, 2.550 to 2.587 V and 2.378 to 2.411 V with mismatch at tt), and the uvlo bench's
 falling delay is 0.23 to 0.31 us (1.05 us before, at tt). A 20 us ramp releases at 2.60 to
 2.73 V, where the lagging TAP had released near 3.2 V at tt.
+
+In the final circuit VOUT no longer leaves 93 % first. VIN_OK, with PGOOD, falls 0.12 to 0.26 us
+after VIN passes 2.39 V, the sequencer's reset then powers the regulator down, and VOUT passes
+93 % 2 to 14 ns after PGOOD (por waveforms of the CI run on commit a48e43f). The small lead is
+not a race between two paths, since the same reset drives both; a scratch run with 37 fF more on
+the lockout's FORCE node, to delay its own power-down, gave the same times and was not kept.
