@@ -9,7 +9,7 @@ BENCH ?= wake
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all setup build seq spiceinit layout sim test signoff compensation chp-sweep plots crossings clean
+.PHONY: all setup build seq spiceinit layout sim test signoff flow flow-png compensation chp-sweep plots crossings clean
 
 all: build
 
@@ -54,6 +54,14 @@ test: build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: build
 	status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+
+# Routed sequencer: stock OpenROAD flow, corner timing and violations into build/flow/
+flow:
+	tclsh flow/ldo_seq.tcl
+
+# Picture of the routed sequencer, after make flow
+flow-png:
+	$(PYTHON_EXE) flow/layout_png.py
 
 # Loop model: the reference's closed form and the margin over R_HP C_HP
 compensation:

@@ -1,10 +1,10 @@
 # Datasheet plots from tt runs
-# gnuplot -e "run='FOLDER'; out='doc/img'" scripts/plots.gp
+# gnuplot -e "run='FOLDER'; out='doc/img'; commit='COMMIT'" scripts/plots.gp
 
 set terminal pngcairo size 800,480 font ",10" noenhanced
 set grid
 set key top right
-label_run = "signoff sim signoff/notaf_ldo.toml, tt, schematic"
+label_run = "signoff sim signoff/notaf_ldo.toml at ".commit.", tt, extracted core"
 
 # Wake-up
 set output out."/wake_tt.png"
@@ -50,3 +50,36 @@ set ylabel "dB"
 set key bottom left
 plot run."/psrr/tt/psrr_vin.dat" using 1:(-20*log10(sqrt($2**2+$3**2))) every ::1 with lines lw 2 title "PSRR", \
      run."/psrr/tt/psrr_vref.dat" using 1:(20*log10(sqrt($2**2+$3**2))) every ::1 with lines lw 2 title "VOUT/VREF"
+
+# Load step
+set output out."/step_tt.png"
+set title "Load step 10 uA to 1 mA and back, 5 us edges\n".label_run
+unset logscale x
+set format x "%g"
+set xrange [10:100]
+set autoscale y
+set xlabel "time (us)"
+set ylabel "VOUT (V)"
+set key top right
+plot run."/step/tt/step.dat" using ($1*1e6):2 with lines lw 2 title "VOUT"
+
+# Power-on, brown-out and dip
+set output out."/por_tt.png"
+set title "VIN ramped with EN high, brown-out to 1.8 V and dip to 2.5 V, 1 mA load\n".label_run
+set xrange [0:86]
+set ylabel "voltage (V)"
+set key bottom right
+plot run."/por/tt/por.dat" using ($1*1e6):2 with lines lw 2 title "VIN", \
+     "" using ($1*1e6):3 with lines lw 2 title "VOUT", \
+     "" using ($1*1e6):4 with lines title "PGOOD", \
+     "" using ($1*1e6):5 with lines title "FAULT"
+
+# Model against transistors
+set output out."/model_wake_tt.png"
+set title "Wake-up at 1 mA: real-number model against the transistors\n".label_run
+set xrange [3:40]
+set key bottom right
+plot run."/model/tt/wake.dat" using ($1*1e6):2 with lines lw 2 title "VOUT, transistors", \
+     run."/model/tt/model_wake.dat" using ($1*1e6):3 with lines lw 2 dt 2 title "VOUT, model", \
+     run."/model/tt/wake.dat" using ($1*1e6):3 with lines title "PGOOD, transistors", \
+     run."/model/tt/model_wake.dat" using ($1*1e6):4 with lines dt 2 title "PGOOD, model"

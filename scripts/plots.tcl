@@ -3,18 +3,49 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-set run [file join build signoff notaf_ldo.sim.wake+loop+psrr spec]
+set benches {wake loop psrr step por model}
+set run [file join build signoff notaf_ldo.sim.[join $benches +] spec]
 set out [file join doc img]
+set scratch [file join build plots]
+
+# Name the source of the figures
+set commit [string trim [exec git rev-parse --short HEAD]]
+if {[string trim [exec git status --porcelain --untracked-files=no]] ne ""} {
+    append commit " with changes"
+}
 
 # Run the benches at tt
-puts "running wake, loop and psrr at tt"
-if {[catch {exec signoff sim signoff/notaf_ldo.toml wake loop psrr --corner tt >@ stdout 2>@ stderr}]} {
+puts "running [join $benches {, }] at tt on $commit"
+if {[catch {exec signoff sim signoff/notaf_ldo.toml {*}$benches --corner tt >@ stdout 2>@ stderr}]} {
     puts stderr "plots: a bench failed at tt"
     exit 1
 }
 
+# Rerun the step deck with its waveforms written
+# The bench itself writes none, so its deck from the run above is run once more with wrdata.
+puts "writing the step waveforms"
+file delete -force $scratch
+file mkdir $scratch
+set deck [open [file join $run step tt run.sp] r]
+set text [read $deck]
+close $deck
+if {![regsub {\n\.end\s*$} $text "\n.control\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata step.dat v(vout) v(cmp)\n.endc\n.end\n" text]} {
+    puts stderr "plots: the step deck does not end with .end"
+    exit 1
+}
+set deck [open [file join $scratch step.sp] w]
+puts -nonewline $deck $text
+close $deck
+file copy [file join [file dirname $run] spice .spiceinit] [file join $scratch .spiceinit]
+if {[catch {exec sh -c "cd $scratch && ngspice -b step.sp > step.log 2>&1"}]} {
+    puts stderr "plots: the step rerun failed, see $scratch/step.log"
+    exit 1
+}
+file copy [file join $scratch step.dat] [file join $run step tt step.dat]
+
 # Check the data
-foreach file {wake/tt/wake.dat psrr/tt/psrr_vin.dat psrr/tt/psrr_vref.dat
+foreach file {wake/tt/wake.dat psrr/tt/psrr_vin.dat psrr/tt/psrr_vref.dat step/tt/step.dat por/tt/por.dat
+              model/tt/wake.dat model/tt/model_wake.dat
               loop/tt_iload_1e-05/loop_gain.dat loop/tt_iload_0.0002/loop_gain.dat loop/tt_iload_0.002/loop_gain.dat} {
     if {![file exists [file join $run $file]]} {
         puts stderr "plots: $file is missing from $run"
@@ -24,5 +55,5 @@ foreach file {wake/tt/wake.dat psrr/tt/psrr_vin.dat psrr/tt/psrr_vref.dat
 
 # Draw
 file mkdir $out
-exec gnuplot -e "run='$run'; out='$out'" scripts/plots.gp >@ stdout 2>@ stderr
+exec gnuplot -e "run='$run'; out='$out'; commit='$commit'" scripts/plots.gp >@ stdout 2>@ stderr
 puts "plots written to $out"

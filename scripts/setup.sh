@@ -19,8 +19,9 @@ if ((${#need[@]})); then
 fi
 
 # Check what no package brings
-for tool in signoff ngspice yosys iverilog magic tclsh; do
+for tool in signoff ngspice yosys iverilog magic tclsh openroad klayout make; do
     command -v "$tool" >/dev/null || { echo "missing tool: $tool"; exit 1; }
 done
+[[ -d ${FLOW_HOME:-/opt/orfs/flow}/platforms/ihp-sg13g2 ]] || { echo "missing flow: ${FLOW_HOME:-/opt/orfs/flow}"; exit 1; }
 [[ -d ${PDK_ROOT:-/opt/pdk}/ihp-sg13g2 ]] || { echo "missing kit: ${PDK_ROOT:-/opt/pdk}/ihp-sg13g2"; exit 1; }
 echo "tools ready"

@@ -268,6 +268,28 @@ foreach {case figures} {
     }
 }
 
+# Check the soft-start measurements
+# Power-down falls through half of VIN at 2.0025 us and VREFS rises as one RC toward 1.0 V.
+puts "running the measurement lines of blocks/softstart.sp"
+foreach {case tau} {known 3.0 fast 1.5} {
+    set run [run_case softstart_$case softstart]
+    check softstart_${case}_tau $run softstart_tau_us $tau [expr {0.01 * $tau}]
+    check softstart_${case}_final $run vrefs_final_v 1.0 1e-3
+    check softstart_${case}_start $run vrefs_start_v 0.0 1e-6
+}
+
+# Inputs that must give no figure: the case and the figures it must lose
+foreach {case figures} {
+    no_release {softstart_tau_us}
+    no_vrefs   {softstart_tau_us vrefs_final_v vrefs_start_v}
+    short_run  {softstart_tau_us vrefs_final_v}
+} {
+    set run [run_case softstart_$case softstart]
+    foreach figure $figures {
+        must_fail softstart_${case}_$figure $run $figure
+    }
+}
+
 # Check the VIN lockout measurements
 # VIN follows the bench's ramps. VIN_OK crosses 0.6 V at 500 us (VIN 2.55 V) and 1700 us
 # (VIN 2.40 V), then 3.0 us and 1.0 us after VIN passes those levels on the steps. Its bumps

@@ -1,0 +1,6 @@
+# Global routing layers
+
+# Reserve 30 % of the signal tracks so that the global routes leave room for
+# the detailed router. The platform reserves 5 %.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

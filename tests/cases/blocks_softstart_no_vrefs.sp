@@ -1,0 +1,15 @@
+* soft-start measurement: the output node has another name than vrefs
+
+VIN vin 0 3.3
+VPD pd_h 0 pwl(0 3.3 2u 3.3 2.005u 0)
+VSTEP step 0 pwl(0 0 2.0025u 0 2.00251u 1.0)
+RSTEP step vrefs_other 15k
+CSTEP vrefs_other 0 200p
+
+* Run only, leaving the measurement to the test
+* The test places the .control lines of benches/blocks/softstart.sp after the tran line below.
+.control
+tran 10n 32u
+.endc
+
+.end

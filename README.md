@@ -11,9 +11,11 @@ wakes it up, reports PGOOD and raises FAULT when regulation is lost.
 Every block is in transistors. The error amplifier with its compensation network and the
 power-good comparator are drawn, and every regulator bench simulates their extracted netlists
 at every corner. A VIN under-voltage lockout keeps the macro in power-down until VIN is valid,
-so it starts safely with EN already high and restarts after a brown-out. The real-number model,
-the sequencer's self-checking bench around it and the OpenROAD flow of the sequencer are not
-built yet, and `signoff/pending` lists them with every row that is not met.
+so it starts safely with EN already high and restarts after a brown-out. A real-number
+SystemVerilog model of the macro (`model/`, `doc/model.md`) serves chip simulation; its
+parameters come from block runs at each corner, and its wake-up is compared with the transistors.
+The sequencer has a self-checking bench around that model and a reset test in Icarus, and it is
+placed and routed by the kit's stock OpenROAD flow (`doc/flow.md`).
 
 ## Block diagram
 
@@ -88,9 +90,16 @@ make sim BENCH=wake CORNER=tt
 
 `make layout` draws the core into `build/layout/` with Magic (part of `make build`), and
 `make crossings` runs every block's shortest bench at the crossing corners outside CI
-(`doc/crossings.md`). `make compensation` runs the loop model (`doc/compensation.md`), `make chp-sweep` repeats the
-loop bench over C_HP at tt, and `make plots` draws the curves in
-`doc/img/` from tt runs.
+(`doc/crossings.md`). `make compensation` runs the loop model (`doc/compensation.md`), `make
+chp-sweep` repeats the loop bench over C_HP at tt, and `make plots` draws the curves in `doc/img/`
+from tt runs. `make flow` runs the sequencer's OpenROAD flow into `build/flow/` (about a minute),
+and `make flow-png` draws the routed block. The model's comparison and the sequencer's bench run
+through the sign-off tool like any bench:
+
+```
+make sim BENCH=model CORNER=tt
+make sim BENCH=seqbench
+```
 
 The kit's DRC rules LU.b (substrate ties within 20 um of N+ outside a well) and the wide-metal
 spacing rules are left to the sign-off tool's DRC, which runs them with the kit's deck; the
@@ -121,8 +130,10 @@ project does not measure them again.
 | `layout/` | the Magic scripts that draw `ldo_ea` and `ldo_pgood` from the kit's device generators |
 | `crossings/` | the configuration of the crossing corners, run by `make crossings` and kept out of CI |
 | `rtl/` | `ldo_seq.sv`, the sequencer |
-| `benches/` | the ngspice benches that the sign-off tool runs, their measurements in `measure/`, and block benches in `blocks/` |
-| `scripts/` | sequencer synthesis and netlist generator, the compensation model, Tian's loop-gain measurement, the C_HP sweep, the crossing runs, the layout pictures |
+| `model/` | `ldo_top.sv`, the real-number model, and its Icarus bench for the model bench's cases |
+| `flow/` | the sequencer's OpenROAD flow: configuration, SDC, the script that runs and times it |
+| `benches/` | the ngspice benches that the sign-off tool runs, their measurements in `measure/`, block benches in `blocks/`, the model bench's decks in `model/` and the sequencer's SystemVerilog benches in `seq/` |
+| `scripts/` | sequencer synthesis and netlist generator, the model bench and its measurements, the sequencer bench's runner, the compensation model, Tian's loop-gain measurement, the C_HP sweep, the crossing runs, the plots and layout pictures |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `tests/` | the project's tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review, compensation, and a note on each design failure |
+| `doc/` | datasheet, model, flow, design review, compensation, and a note on each design failure |
