@@ -1,10 +1,10 @@
 # Datasheet plots from tt runs
-# gnuplot -e "run='FOLDER'; out='doc/img'; commit='COMMIT'" scripts/plots.gp
+# gnuplot -e "run='FOLDER'; step='STEP_DATA'; out='doc/img'; commit='COMMIT'" scripts/plots.gp
 
 set terminal pngcairo size 800,480 font ",10" noenhanced
 set grid
 set key top right
-label_run = "signoff sim signoff/notaf_ldo.toml at ".commit.", tt, extracted core"
+label_run = "signoff/notaf_ldo.toml benches at tt, extracted core, commit ".commit
 
 # Wake-up
 set output out."/wake_tt.png"
@@ -61,7 +61,7 @@ set autoscale y
 set xlabel "time (us)"
 set ylabel "VOUT (V)"
 set key top right
-plot run."/step/tt/step.dat" using ($1*1e6):2 with lines lw 2 title "VOUT"
+plot step using ($1*1e6):2 with lines lw 2 title "VOUT"
 
 # Power-on, brown-out and dip
 set output out."/por_tt.png"

@@ -4,7 +4,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set benches {wake loop psrr step por model}
-set run [file join build signoff notaf_ldo.sim.[join $benches +] spec]
 set out [file join doc img]
 set scratch [file join build plots]
 
@@ -14,11 +13,21 @@ if {[string trim [exec git status --porcelain --untracked-files=no]] ne ""} {
     append commit " with changes"
 }
 
-# Run the benches at tt
-puts "running [join $benches {, }] at tt on $commit"
-if {[catch {exec signoff sim signoff/notaf_ldo.toml {*}$benches --corner tt >@ stdout 2>@ stderr}]} {
-    puts stderr "plots: a bench failed at tt"
+# Take a finished run, or run the benches at tt
+# With "-from FOLDER" the spec folder of a whole signoff run of this commit is drawn instead.
+if {[lindex $argv 0] eq "-from" && [llength $argv] == 2} {
+    set run [lindex $argv 1]
+    puts "drawing the tt runs in $run on $commit"
+} elseif {[llength $argv]} {
+    puts stderr "usage: tclsh scripts/plots.tcl ?-from FOLDER?"
     exit 1
+} else {
+    set run [file join build signoff notaf_ldo.sim.[join $benches +] spec]
+    puts "running [join $benches {, }] at tt on $commit"
+    if {[catch {exec signoff sim signoff/notaf_ldo.toml {*}$benches --corner tt >@ stdout 2>@ stderr}]} {
+        puts stderr "plots: a bench failed at tt"
+        exit 1
+    }
 }
 
 # Rerun the step deck with its waveforms written
@@ -36,15 +45,16 @@ if {![regsub {\n\.end\s*$} $text "\n.control\nrun\nset wr_singlescale\nset wr_ve
 set deck [open [file join $scratch step.sp] w]
 puts -nonewline $deck $text
 close $deck
-file copy [file join [file dirname $run] spice .spiceinit] [file join $scratch .spiceinit]
+file copy [file join $run step tt cells.spice] [file join $scratch cells.spice]
+file copy [file join build sim .spiceinit] [file join $scratch .spiceinit]
 if {[catch {exec sh -c "cd $scratch && ngspice -b step.sp > step.log 2>&1"}]} {
     puts stderr "plots: the step rerun failed, see $scratch/step.log"
     exit 1
 }
-file copy [file join $scratch step.dat] [file join $run step tt step.dat]
+set step_data [file join $scratch step.dat]
 
 # Check the data
-foreach file {wake/tt/wake.dat psrr/tt/psrr_vin.dat psrr/tt/psrr_vref.dat step/tt/step.dat por/tt/por.dat
+foreach file {wake/tt/wake.dat psrr/tt/psrr_vin.dat psrr/tt/psrr_vref.dat por/tt/por.dat
               model/tt/wake.dat model/tt/model_wake.dat
               loop/tt_iload_1e-05/loop_gain.dat loop/tt_iload_0.0002/loop_gain.dat loop/tt_iload_0.002/loop_gain.dat} {
     if {![file exists [file join $run $file]]} {
@@ -55,5 +65,5 @@ foreach file {wake/tt/wake.dat psrr/tt/psrr_vin.dat psrr/tt/psrr_vref.dat step/t
 
 # Draw
 file mkdir $out
-exec gnuplot -e "run='$run'; out='$out'; commit='$commit'" scripts/plots.gp >@ stdout 2>@ stderr
+exec gnuplot -e "run='$run'; step='$step_data'; out='$out'; commit='$commit'" scripts/plots.gp >@ stdout 2>@ stderr
 puts "plots written to $out"
