@@ -4,7 +4,7 @@
 
 module ldo_top #(
     // Defaults: tt block runs of `signoff sim signoff/notaf_ldo.toml model --corner tt`
-    // with the circuits of commit 915a730, as written to that run's model_params.svh
+    // with the circuits of commit 2f273a2, as written to that run's model_params.svh
 
     // Lockout
     parameter real UVLO_RISE_V = 2.5954,
@@ -21,8 +21,9 @@ module ldo_top #(
     parameter real DIVIDER_TAU_S = 2.19126e-06,
 
     // Loop
-    parameter real LOOP_GAIN_A_PER_VS = 3021.33,
-    parameter real LOOP_SETTLE_TAU_S = 1.64291e-06,
+    parameter real LOOP_GAIN_A_PER_VS = 2596.29,
+    parameter real LOOP_GAIN_EXPONENT = 0.65,
+    parameter real LOOP_SETTLE_TAU_S = 2.1219e-06,
     parameter real LOAD_DROP_V = 0.00335503,
     parameter real VOUT_OFFSET_V = 0.00497956,
     parameter real DISCHARGE_TAU_S = 1.14646e-06,
@@ -140,13 +141,15 @@ module ldo_top #(
             // Integrate the FB error at the gate, zero from the high-pass path
             // The FB error is scaled to VOUT by the divider's high-frequency
             // ratio, so a lag of FB built up before the pair conducts moves VOUT
-            // at once. The pass device's transconductance grows with the square
-            // root of its current, and so does the loop gain. The zero's term is
-            // taken implicitly, because it is stiff against the 5 ns step.
+            // at once. The loop gain follows the pass device's transconductance,
+            // a power of its current between the square root of strong inversion
+            // and the proportion of weak inversion. The zero's term is taken
+            // implicitly, because it is stiff against the 5 ns step.
             target_slope = (vrefs - vrefs_previous) / STEP_S
                 + (DIVIDER_GAIN * fb - VOUT) / DIVIDER_TAU_S;
             loop_gain = LOOP_GAIN_A_PER_VS
-                * $sqrt((pass_current > LOOP_FLOOR_A ? pass_current : LOOP_FLOOR_A) / LOOP_CURRENT_A);
+                * ((pass_current > LOOP_FLOOR_A ? pass_current : LOOP_FLOOR_A) / LOOP_CURRENT_A)
+                ** LOOP_GAIN_EXPONENT;
             loop_drive = (fb - vrefs) / DIVIDER_RATIO
                 + LOOP_SETTLE_TAU_S * (-ILOAD / LOAD_CAP_F - target_slope)
                 + (LOAD_DROP_V * $sqrt(pass_current / LOOP_CURRENT_A) - VOUT_OFFSET_V)

@@ -127,11 +127,11 @@ proc main {} {
     set columns [simulate pgood.sp pgood.dat 35e-6 {vout v(vout) cmp v(cmp) vddd v(vddd)}]
     set parameters [dict merge $parameters [measure::pgood_params $columns 14e-6 22e-6]]
     set columns [simulate loop.sp loop.dat 30e-6 {vout v(vout)}]
-    set loop [measure::loop_params $columns 10e-6 5e-6 190e-6 10e-6 200e-6 0.05 1.2 \
+    set light_columns [simulate light.sp light.dat 30e-6 {vout v(vout)}]
+    set loop [measure::loop_params $columns $light_columns 10e-6 5e-6 190e-6 30e-6 10e-6 200e-6 0.05 1.2 \
         [dict get $parameters DIVIDER_TAU_S] 1.0]
-    set droop_small [dict get $loop droop_small_mv]
-    set recovery [dict get $loop recovery_us]
-    set parameters [dict merge $parameters [dict remove $loop droop_small_mv recovery_us]]
+    set checks {droop_small_mv droop_light_mv recovery_us recovery_model_us}
+    set parameters [dict merge $parameters [dict remove $loop {*}$checks]]
 
     # Write and print the parameters
     set lines [list "// Model parameters at corner [setting SIGNOFF_CORNER], written by scripts/model_bench.tcl"]
@@ -165,6 +165,8 @@ proc main {} {
     set undershoot_model [measure::undershoot [model_run step model_step.dat 80e-6] 55e-6 60e-6 80e-6]
     set droop_small_model [measure::undershoot \
         [model_run step model_small_step.dat 80e-6 +step_amps=190e-6] 55e-6 60e-6 80e-6]
+    set droop_light_model [measure::undershoot \
+        [model_run step model_light_step.dat 80e-6 +step_amps=30e-6] 55e-6 60e-6 80e-6]
 
     # Print the figures
     set wake_t [expr {1e6 * [dict get $wake_transistor wake]}]
@@ -180,9 +182,12 @@ proc main {} {
     figure undershoot_transistor_mv $undershoot_transistor
     figure undershoot_model_mv $undershoot_model
     figure undershoot_error_pct [measure::error_pct $undershoot_model $undershoot_transistor]
-    figure droop_small_transistor_mv $droop_small
+    figure droop_small_transistor_mv [dict get $loop droop_small_mv]
     figure droop_small_model_mv $droop_small_model
-    figure recovery_small_transistor_us $recovery
+    figure droop_light_transistor_mv [dict get $loop droop_light_mv]
+    figure droop_light_model_mv $droop_light_model
+    figure recovery_small_transistor_us [dict get $loop recovery_us]
+    figure recovery_small_model_us [dict get $loop recovery_model_us]
 }
 
 if {[catch main message]} {

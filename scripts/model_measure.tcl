@@ -333,7 +333,7 @@ proc measure::pgood_params {columns fast_at slow_at} {
 # Model's loop after a load ramp
 # The model's own equations for the loop in regulation, stepped every 5 ns:
 # light amps, then step amps more over edge seconds from start, until end.
-proc measure::loop_response {gain settle drop offset ratio divider divider_tau light step start edge end} {
+proc measure::loop_response {gain exponent settle drop offset ratio divider divider_tau light step start edge end} {
     set cap 200e-12
     set dt 5e-9
     set reference 200e-6
@@ -348,7 +348,7 @@ proc measure::loop_response {gain settle drop offset ratio divider divider_tau l
         set load [expr {$t < $start ? $light
             : $t < $start + $edge ? $light + $step * ($t - $start) / $edge : $light + $step}]
         set slope [expr {($divider * $fb - $vout) / $divider_tau}]
-        set g [expr {$gain * sqrt(($pass > 10e-6 ? $pass : 10e-6) / $reference)}]
+        set g [expr {$gain * pow(($pass > 10e-6 ? $pass : 10e-6) / $reference, $exponent)}]
         set drive [expr {($fb - 1.0) / $ratio + $settle * (-$load / $cap - $slope)
             + $scale * ($drop * sqrt($pass / $reference) - $offset)}]
         set pass [expr {($pass - $dt * $g * $drive) / (1.0 + $dt * $g * $settle / $cap)}]
@@ -364,15 +364,25 @@ proc measure::loop_response {gain settle drop offset ratio divider divider_tau l
     return [dict create time $times vout $values]
 }
 
-# Loop: a small load ramp of step amps from start over edge seconds
-# The shift of the final value gives the load regulation at the heavy current,
-# which grows with the square root of the current, and VOUT at the light load
-# the offset from the divider's ratio of VREF. FB is rebuilt from VOUT through
-# the divider (high-frequency ratio, recharge time constant) as the model does,
-# and for a given settling time constant the loop gain is the ramp's slope over
-# the model's drive at the end of the ramp. The settling time constant is the
-# one with which the model recovers from the ramp closest to the transistors.
-proc measure::loop_params {columns start edge step light heavy ratio divider divider_tau vref} {
+# Droop in mV of a waveform below its average over 2 us before start
+proc measure::droop {columns start} {
+    set times [dict get $columns time]
+    set vout [dict get $columns vout]
+    return [expr {1000.0 * ([average $times $vout [expr {$start - 2e-6}] $start]
+        - [minimum $times $vout $start [lindex $times end]])}]
+}
+
+# Loop: a small load ramp of step amps and a light one of light_step amps, both
+# from start over edge seconds
+# The shift of the small ramp's final value gives the load regulation at the
+# heavy current, which grows with the square root of the current, and VOUT at
+# the light load the offset from the divider's ratio of VREF. FB is rebuilt
+# from VOUT through the divider (high-frequency ratio, recharge time constant)
+# as the model does, and for a given settling time constant the loop gain at
+# the heavy current is the ramp's slope over the model's drive at the end of
+# the ramp. The settling time constant and the gain's exponent are the pair with
+# which the model's droops on both ramps come closest to the transistors'.
+proc measure::loop_params {columns light_columns start edge step light_step light heavy ratio divider divider_tau vref} {
     set times [dict get $columns time]
     set vout [dict get $columns vout]
     set end [lindex $times end]
@@ -386,6 +396,11 @@ proc measure::loop_params {columns start edge step light heavy ratio divider div
     set drop [expr {$shift / (1.0 - sqrt($light / $heavy))}]
     set offset [expr {$before + $drop * sqrt($light / $heavy) - $divider * $vref}]
     set recovery [time_constant $times $vout $ramp_end $final]
+    set droop_small [droop $columns $start]
+    set droop_light [droop $light_columns $start]
+    if {$droop_light <= 0 || $droop_light >= $droop_small} {
+        error "the light ramp's droop of $droop_light mV does not lie between 0 and the small ramp's $droop_small mV"
+    }
 
     # Rebuild FB from the steady state before the ramp
     set fb [expr {[lindex $vout 0] / $divider}]
@@ -415,47 +430,67 @@ proc measure::loop_params {columns start edge step light heavy ratio divider div
     set at_end [value_at $times $error $ramp_end]
     set slope [expr {($at_end - [value_at $times $error [expr {$ramp_end - $span}]]) / $span}]
 
-    # Search the settling time constant from a tenth to ten times the recovery's
-    # The model's recovery has a least value where the divider's recharge takes
-    # over, which can lie above the transistors' recovery (ss_cold), so the
-    # search takes the closest match on a logarithmic grid and refines it.
-    set best {}
-    set factor [expr {pow(10.0, 1.0 / 12.0)}]
-    set candidates {}
-    for {set i -12} {$i <= 12} {incr i} {
-        lappend candidates [expr {$recovery * pow($factor, $i)}]
+    # Search the exponent from 0.3 to 1.5 and the settling time constant from a
+    # tenth to ten times the recovery's, then refine around the closest pair
+    # The droops are compared on a log scale, so that both ramps weigh alike.
+    set model_start 1e-6
+    set model_end [expr {$model_start + $edge + 5e-6}]
+    set factor [expr {pow(10.0, 1.0 / 6.0)}]
+    set exponents {}
+    for {set i 0} {$i <= 12} {incr i} {
+        lappend exponents [expr {0.3 + 0.1 * $i}]
     }
+    set settles {}
+    for {set i -6} {$i <= 6} {incr i} {
+        lappend settles [expr {$recovery * pow($factor, $i)}]
+    }
+    set best {}
     foreach pass {coarse fine} {
-        foreach settle $candidates {
-            set total [expr {$at_end + $settle * $slope + $scale}]
-            if {$total >= 0} {
-                continue
-            }
-            set gain [expr {-$step / $edge / $total}]
-            set model [loop_response $gain $settle $drop $offset $ratio $divider $divider_tau \
-                $light $step $start $edge $end]
-            set model_times [dict get $model time]
-            set model_vout [dict get $model vout]
-            set model_final [average $model_times $model_vout [expr {$end - 2e-6}] $end]
-            set miss [expr {abs([time_constant $model_times $model_vout $ramp_end $model_final] - $recovery)}]
-            if {$best eq "" || $miss < [lindex $best 0]} {
-                set best [list $miss $settle $gain]
+        foreach exponent $exponents {
+            foreach settle $settles {
+                set total [expr {$at_end + $settle * $slope + $scale}]
+                if {$total >= 0} {
+                    continue
+                }
+                set gain [expr {-$step / $edge / $total}]
+                set small [droop [loop_response $gain $exponent $settle $drop $offset $ratio $divider \
+                    $divider_tau $light $step $model_start $edge $model_end] $model_start]
+                set light_droop [droop [loop_response $gain $exponent $settle $drop $offset $ratio $divider \
+                    $divider_tau $light $light_step $model_start $edge $model_end] $model_start]
+                if {$small <= 0 || $light_droop <= 0} {
+                    continue
+                }
+                set miss [expr {log($small / $droop_small) ** 2 + log($light_droop / $droop_light) ** 2}]
+                if {$best eq "" || $miss < [lindex $best 0]} {
+                    set best [list $miss $exponent $settle $gain $small $light_droop]
+                }
             }
         }
         if {$best eq ""} {
             error "no loop error left at the end of the load ramp"
         }
-        set candidates {}
-        for {set i -5} {$i <= 5} {incr i} {
-            lappend candidates [expr {[lindex $best 1] * pow($factor, $i / 6.0)}]
+        set exponents {}
+        set settles {}
+        for {set i -4} {$i <= 4} {incr i} {
+            lappend exponents [expr {[lindex $best 1] + 0.025 * $i}]
+            lappend settles [expr {[lindex $best 2] * pow($factor, $i / 4.0)}]
         }
     }
-    lassign $best miss settle gain
-    if {$miss > 0.1 * $recovery} {
-        error "the model's recovery misses the transistors' [expr {$recovery * 1e6}] us by [expr {$miss * 1e6}] us"
+    lassign $best miss exponent settle gain small light_droop
+    foreach {model transistor name} [list $small $droop_small small $light_droop $droop_light light] {
+        if {abs($model / $transistor - 1.0) > 0.1} {
+            error "the model's droop on the $name ramp misses the transistors' $transistor mV: $model mV"
+        }
     }
-    return [dict create LOOP_GAIN_A_PER_VS $gain LOOP_SETTLE_TAU_S $settle LOAD_DROP_V $drop \
-        VOUT_OFFSET_V $offset \
-        droop_small_mv [expr {1000.0 * ($before - [minimum $times $vout $start $end])}] \
-        recovery_us [expr {1e6 * $recovery}]]
+
+    # Recovery of the model from the small ramp, for comparison only
+    set model [loop_response $gain $exponent $settle $drop $offset $ratio $divider $divider_tau \
+        $light $step $start $edge $end]
+    set model_times [dict get $model time]
+    set model_vout [dict get $model vout]
+    set model_final [average $model_times $model_vout [expr {$end - 2e-6}] $end]
+    return [dict create LOOP_GAIN_A_PER_VS $gain LOOP_GAIN_EXPONENT $exponent \
+        LOOP_SETTLE_TAU_S $settle LOAD_DROP_V $drop VOUT_OFFSET_V $offset \
+        droop_small_mv $droop_small droop_light_mv $droop_light recovery_us [expr {1e6 * $recovery}] \
+        recovery_model_us [expr {1e6 * [time_constant $model_times $model_vout $ramp_end $model_final]}]]
 }

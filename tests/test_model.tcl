@@ -78,6 +78,7 @@ refuses wake_pgood_never {measure::wake_time $stuck}
 lassign [sampled 40e-6 {expr {$t < 20e-6 ? 1.2 : 1.2 - 0.05 * sin(3.14159265 * ($t - 20e-6) / 4e-6) * ($t < 24e-6)}}] \
     times vout
 near undershoot_known [measure::undershoot [dict create time $times vout $vout] 15e-6 20e-6 40e-6] 50.0 0.1
+near droop_known [measure::droop [dict create time $times vout $vout] 20e-6] 50.0 0.1
 set ramp [dict create time $times pgood [lmap t $times {expr {$t > 30e-6 ? 1.2 : 0.0}}] \
     vddd [lrepeat [llength $times] 1.2]]
 near pgood_time_known [measure::pgood_time $ramp] 30e-6 0.02e-6
@@ -197,15 +198,26 @@ near cmp_fall_level [dict get $pgood CMP_FALL_V] 1.04 0.0005
 near cmp_rise_delay [dict get $pgood CMP_RISE_DELAY_S] 0.4e-6 0.02e-6
 near cmp_fall_delay [dict get $pgood CMP_FALL_DELAY_S] 0.3e-6 0.02e-6
 
-# Loop: the model's own loop equations with known values, driven by the small load ramp
-set loop [measure::loop_params [measure::loop_response 3000.0 1.0e-6 4e-3 5e-3 0.05 1.2 2e-6 10e-6 190e-6 \
-    10e-6 5e-6 30e-6] 10e-6 5e-6 190e-6 10e-6 200e-6 0.05 1.2 2e-6 1.0]
-near loop_gain [dict get $loop LOOP_GAIN_A_PER_VS] 3000.0 60.0
+# Loop: the model's own loop equations with known values, driven by the small and light load ramps
+puts "loop fit"
+set known {3000.0 0.7 1.0e-6 4e-3 5e-3 0.05 1.2 2e-6 10e-6}
+set small_ramp [measure::loop_response {*}$known 190e-6 10e-6 5e-6 30e-6]
+set light_ramp [measure::loop_response {*}$known 30e-6 10e-6 5e-6 30e-6]
+set loop [measure::loop_params $small_ramp $light_ramp 10e-6 5e-6 190e-6 30e-6 10e-6 200e-6 0.05 1.2 2e-6 1.0]
+near loop_gain [dict get $loop LOOP_GAIN_A_PER_VS] 3000.0 300.0
+near loop_exponent [dict get $loop LOOP_GAIN_EXPONENT] 0.7 0.05
+near loop_settle [dict get $loop LOOP_SETTLE_TAU_S] 1.0e-6 0.15e-6
 near load_drop [dict get $loop LOAD_DROP_V] 4e-3 0.4e-3
 near vout_offset [dict get $loop VOUT_OFFSET_V] 5e-3 0.5e-3
-near loop_settle [dict get $loop LOOP_SETTLE_TAU_S] 1.0e-6 0.03e-6
+near loop_recovery_model [dict get $loop recovery_model_us] [dict get $loop recovery_us] \
+    [expr {0.1 * [dict get $loop recovery_us]}]
+refuses loop_ramps_swapped {measure::loop_params $light_ramp $small_ramp \
+    10e-6 5e-6 190e-6 30e-6 10e-6 200e-6 0.05 1.2 2e-6 1.0}
 refuses loop_no_droop {measure::loop_params [dict create time $times vout [lrepeat [llength $times] 1.2]] \
-    10e-6 5e-6 190e-6 10e-6 200e-6 0.05 1.2 2e-6 1.0}
+    $light_ramp 10e-6 5e-6 190e-6 30e-6 10e-6 200e-6 0.05 1.2 2e-6 1.0}
+refuses loop_light_flat {measure::loop_params $small_ramp \
+    [dict create time $times vout [lrepeat [llength $times] 1.2]] \
+    10e-6 5e-6 190e-6 30e-6 10e-6 200e-6 0.05 1.2 2e-6 1.0}
 
 # Model in Icarus with its default parameters
 puts "model in Icarus"

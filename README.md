@@ -35,11 +35,9 @@ placed and routed by the kit's stock OpenROAD flow (`doc/flow.md`).
 ## Results
 
 Figures are the worst over the five corners of the locked limits (tt; ss at 2.7 V, -40 and
-125 C; ff at 3.6 V, -40 and 125 C) from the run of `signoff run signoff/notaf_ldo.toml` in the
-work tree at commit e9fd38e, started on 2026-12-25 at 23:24 UTC, and for the power-on rows from
-`signoff sim signoff/notaf_ldo.toml por` at commit 431d783 (the same circuits, a shorter
-maximum step in that bench). The error amplifier and the
-comparator are their extracted layouts (Magic, capacitance only); the other blocks are
+125 C; ff at 3.6 V, -40 and 125 C) from the run of `signoff run signoff/notaf_ldo.toml` on
+commit 3ab6c05, started on 2026-12-26 at 02:36 UTC in a copy of the project. The error amplifier
+and the comparator are their extracted layouts (Magic, capacitance only); the other blocks are
 schematics with junction areas and estimated wire loads, and the sequencer is kit cells at
 transistor level. The datasheet, `doc/datasheet.md`, gives each corner.
 
@@ -54,14 +52,19 @@ transistor level. The datasheet, `doc/datasheet.md`, gives each corner.
 | PSRR at 10 kHz, 1 mA (stretch) | at least 40 dB | 48.6 dB (ss_cold) | extracted core |
 | Quiescent current at 10 uA and 1 mA, tt | at most 12 uA | 8.28 uA | extracted core |
 | Power-down VIN current at 125 C | at most 1 uA | 0.376 uA (ff_hot) | extracted core, logic in cells |
-| VOUT peak, VIN ramped with EN high and after a brown-out (own rows) | at most 1.32 V | 1.228 V (ff_hot, dip to 2.5 V) | extracted core, logic in cells |
+| VOUT peak, VIN ramped with EN high and after a brown-out (own rows) | at most 1.32 V | 1.227 V (ff_hot, dip to 2.5 V) | extracted core, logic in cells |
 | PGOOD while VOUT is below 93 %, VIN ramp, brown-out and dip (own row) | at most 0.1 of VDDD | 0.000043 (ff_hot) | extracted core, logic in cells |
-| Wake-up model against transistors | within 15 % | not built | model |
+| Wake-up, model against transistors | within 15 % | 11.0 % (ss_hot) | model and extracted core |
+| PGOOD time on a VIN ramp, model against transistors (own row) | within 15 % | 3.9 % (ff_hot) | model and extracted core |
+| Undershoot, model against transistors (own row) | within 15 % | 10.0 % (ff_hot) | model and extracted core |
+| Sequencer bench and reset test, failures and unknown outputs | 0 | 0 and 0 | RTL and kit-cell netlist in Icarus |
+| Routed sequencer, worst setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 0.128 ns (hold, fast) | routed layout |
+| Routed sequencer, router and antenna violations | 0 | 0 | routed layout |
 
-The drawn blocks pass their own configurations (run on a clean clone of commit 4ef9b83; neither
-block has changed since): DRC clean, LVS match, phase margin (ldo_ea) and wake-up time
-(ldo_pgood) met with the block extracted. ldo_ea covers 4383.5 um2 and ldo_pgood
-1731.9 um2.
+The model rows come from `signoff sim signoff/notaf_ldo.toml model` at each corner on the model
+that followed that run, with the same circuits. The drawn blocks pass their own configurations (CI run on commit 915a730; neither block
+has changed since): DRC clean, LVS match, phase margin (ldo_ea) and wake-up time (ldo_pgood) met
+with the block extracted. ldo_ea covers 4383.5 um2 and ldo_pgood 1731.9 um2.
 
 ## Use
 

@@ -1,65 +1,93 @@
 # notaf_ldo datasheet
 
-Output-capacitorless 1.2 V low-dropout regulator, IHP SG13G2.
+notaf_ldo is an output-capacitorless 1.2 V low-dropout regulator for an always-on domain on IHP
+SG13G2. It regulates VOUT from a VIN of 2.7 to 3.6 V into 200 pF of on-chip decoupling for loads
+of 10 uA to 2 mA. A PMOS pass device is driven by a three-input error amplifier. Its
+compensation is active feedback: an RC high-pass copy of VOUT drives the amplifier's third input,
+so the pass gate stays a light node and the loop is stable at every load without an external
+capacitor. A sequencer on VDDD wakes the regulator, reports PGOOD and raises FAULT when
+regulation is lost. A lockout keeps the macro in power-down until VIN is valid.
 
-The error amplifier with its compensation network (ldo_ea) and the power-good comparator
-(ldo_pgood) are drawn. Every figure below comes from the regulator's benches with those two
-blocks as their extracted netlists (Magic, capacitance only) and the other blocks as schematics
-(kit transistors with junction areas and estimated wire loads, the sequencer as kit cells at
-transistor level). They come from the run of `signoff run signoff/notaf_ldo.toml` in the work tree at commit
-e9fd38e, started on 2026-12-25 at 23:24 UTC, where every row was met but the five rows whose parts
-are not built yet and the por rows at ss_cold, where that run stopped on a time step. The por
-rows at every corner come from `signoff sim signoff/notaf_ldo.toml por` at commit 431d783, whose
-bench takes a shorter maximum step and whose circuits are those of e9fd38e.
-The drawn blocks' own configurations, `notaf_ldo_ea` and `notaf_ldo_pgood`, ended SIGNOFF PASS in
-the run on a clean clone of commit 4ef9b83 (18:34 UTC); neither block has changed since. No figure
-here comes from the real-number model, which is not built yet.
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VIN | supply | 2.7 to 3.6 V | supply of every analog block |
+| VSS | supply | 0 V | ground |
+| VDDD | supply | 1.2 V ± 10 % | logic supply |
+| VREF | input | 1.0 V | reference; VOUT is 1.2 times VREF |
+| IBIAS | input | 500 nA into the pin | bias current |
+| EN | input | VDDD | enable, high to run, asynchronous |
+| RSTN | input | VDDD | reset of the logic, low to reset, asynchronous |
+| CLK | input | VDDD, 1 MHz | sequencer clock |
+| VOUT | output | 1.2 V | regulated output, the pass device's drain |
+| VSENSE | input | 1.2 V | feedback sense, to be joined to VOUT at the load |
+| PGOOD | output | VDDD | high in regulation after wake-up |
+| FAULT | output | VDDD | high after 64 cycles without regulation, until power-down |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| VIN | 2.7 to 3.6 V |
+| VDDD | 1.08 to 1.32 V |
+| Junction temperature | -40 to 125 C |
+| Load current | 10 uA to 2 mA |
+| Decoupling at VOUT | 200 pF on chip |
+| VREF | 1.0 V, source impedance up to 10 kOhm |
+| IBIAS | 500 nA, source shunt of 20 MOhm and 1 pF or more |
+| CLK | 1 MHz |
+
+VREF and IBIAS must be present before VIN rises, or VIN must rise no faster than 25 mV/us until
+they are. With VREF absent and VIN rising in 20 us to 2.34 V, the lockout released early at tt,
+ss_hot and ff_hot, and with VIN held just under 2.35 V while VREF rises over a millisecond it can
+release early too (`failures/uvlo.md`). Join VSENSE to VOUT at the load, because the divider, the
+power-good string and the high-pass path all sense there.
+
+## Operation
+
+The sequencer steps through three states.
+
+| State | Entered when | BIAS_EN | PD | PGOOD |
+|---|---|---|---|---|
+| OFF | EN low, RSTN low or VIN_OK low, at once and without a clock | 0 | 1 | 0 |
+| START | EN and VIN_OK high, at the third CLK edge (two synchroniser stages, then the state register) | 1 | 0 | 0 |
+| GOOD | CMP high through its two-stage synchroniser and two more edges | 1 | 0 | CMP |
+
+In OFF the pass gate is pulled to VIN, VOUT is discharged and the soft-start node is reset. When
+START is entered the bias comes up within 1 us and the soft start ramps the reference node from
+VREF with a time constant of about 3 us. A hold keeps the divider's tap at that node until just
+before the amplifier's input pair conducts, so VOUT rises from 0 V without overshoot. The
+comparator watches the divider's power-good string and rises at 93 % of 1.2 V and falls at 87 %.
+In GOOD, PGOOD is the state register ANDed with the comparator, so it falls without a clock
+edge. FAULT is set when CMP has been low for 64 consecutive cycles in START or GOOD, and it is
+cleared only in OFF.
+
+The lockout compares a divider of VIN with VREF. VIN_OK rises near 2.57 V and falls near 2.40 V
+of VIN, and while it is low the macro is in OFF whatever EN says, so you can raise EN before VIN.
+On a 2 us step of VIN, VIN_OK rises 0.71 to 0.99 us after VIN passes the release level and falls
+0.23 to 0.31 us after it passes the falling level (uvlo bench, run named below). After a brown-out
+below the falling level the macro restarts with a soft start. Above 2.5 V the
+pass device carries 2 mA at every corner, so a slow VIN ramp does not set FAULT.
+
+## Figures and their source
+
+Every transistor figure below comes from `signoff run signoff/notaf_ldo.toml` on commit 3ab6c05,
+started on 2026-12-26 at 02:36 UTC in a copy of the project. In those benches the error
+amplifier with its compensation network (ldo_ea) and the comparator (ldo_pgood) are their
+extracted layouts (Magic, capacitance only). The other blocks are schematics with junction areas
+and estimated wire loads, and the sequencer is kit cells at transistor level. Model figures come
+from the bench `model`, run at each corner as named in their section, and the sequencer's figures from its benches `seqbench`
+and `flow`. The drawn blocks' own configurations, `notaf_ldo_ea` and `notaf_ldo_pgood`, ended
+SIGNOFF PASS in the CI run on commit 915a730; neither block has changed since.
 
 Corners are those of the locked limits: tt at 3.3 V and 27 C; ss_cold and ss_hot at 2.7 V and
--40 C and 125 C; ff_hot and ff_cold at 3.6 V and 125 C and -40 C; resistor and capacitor corners
+-40 C and 125 C; ff_hot and ff_cold at 3.6 V and 125 C and -40 C. Resistor and capacitor corners
 follow the MOS corner. VDDD is 1.2 V at tt, 1.08 V at ss and 1.32 V at ff. The power-down bench
-runs at 125 C at every MOS corner. Mismatch rows run 10 fixed-seed samples at tt. The crossing
-corners are in `doc/crossings.md`.
-
-## Conditions
-
-VREF 1.0 V through 10 kOhm; IBIAS 500 nA with 20 MOhm and 1 pF of source shunt; 200 pF of
-cap_cmim at VOUT, VSENSE joined to VOUT through 1 Ohm; CLK 1 MHz; logic inputs through 1 kOhm.
-VREF and IBIAS must be present before VIN rises, or VIN must rise no faster than 25 mV/us until
-they are. With VREF absent and VIN rising in 20 us to 2.34 V, VIN_OK rose early (tt, ss_hot and
-ff_hot); with VIN held just under 2.35 V and VREF rising over a millisecond, VIN_OK can rise early
-too (`doc/failures/uvlo.md`).
-
-## Start-up and supplies
-
-The macro stays in power-down until VIN is valid. A lockout compares a divider of VIN with VREF.
-VIN_OK, at VDDD level, rises at 2.55 to 2.59 V of VIN and falls at 2.38 to 2.41 V (tt with
-mismatch; 2.57 V and 2.39 to 2.40 V at every corner). On a 2 us step it falls 0.23 to 0.31 us
-after VIN passes the falling level (uvlo bench, `signoff sim signoff/notaf_ldo.toml uvlo` at
-e9fd38e). While it is low the sequencer is held in OFF, CMP is
-held low and the analog blocks are forced into power-down, whatever EN says. You can therefore
-raise EN before VIN. After a brown-out below the falling level the macro restarts with a soft
-start.
-
-| Figure (por bench: VIN from 0 V in 20 us with EN high, 1.8 V for 5 us, 2.5 V for 5 us, 1 mA) | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Unit |
-|---|---|---|---|---|---|---|---|
-| VOUT peak on power-on (own row) | at most 1.32 | 1.197 | 1.190 | 1.192 | 1.198 | 1.198 | V |
-| VOUT peak after the brown-out (own row) | at most 1.32 | 1.197 | 1.190 | 1.193 | 1.198 | 1.198 | V |
-| VOUT peak after the dip to 2.5 V (own row) | at most 1.32 | 1.220 | 1.203 | 1.205 | 1.228 | 1.223 | V |
-| PGOOD while VOUT is below 93 %, share of VDDD (own row) | at most 0.1 | 0.000003 | 0.000002 | 0.000003 | 0.000043 | 0.000003 | |
-| PGOOD before the dip and at the end (own rows) | at least 0.6 | 1.2 | 1.08 | 1.08 | 1.32 | 1.32 | V |
-| FAULT, highest over the run (own row) | at most 0.1 | 0.0006 | 0.0005 | 0.0005 | 0.0008 | 0.0007 | V |
-
-PGOOD is clean on power-on, through the brown-out and through the dip. In the brown-out VIN falls
-at 0.9 to 1.8 V/us, and VIN_OK, with PGOOD, falls 0.12 to 0.26 us after VIN passes 2.39 V (read
-from the por waveforms of the CI run on commit a48e43f, which has these circuits). The sequencer's
-reset then powers the regulator down, and VOUT passes 93 % 2 to 14 ns after PGOOD has fallen; PGOOD
-leads because the same reset drives both. With the earlier, slower lockout, VOUT sagged under 93 %
-about 0.17 us after the crossing at ff_hot from the line edge alone
-(`doc/failures/por-pgood-brownout.md`). Because its mirror's current drops with VIN's slope, the
-lockout trips early on a steep fall, by hand from about 2 V/us at tt; a dip from 3.6 to 2.5 V in 1
-us does not trip it. PGOOD first rises 25.5 to 37.5 us after VIN starts, so the brown-out at 42 us
-starts from regulation.
+runs at 125 C at every MOS corner. Mismatch rows run 10 fixed-seed samples at tt. The benches
+drive VREF through 10 kOhm, IBIAS with 20 MOhm and 1 pF of shunt, CLK at 1 MHz and logic inputs
+through 1 kOhm, with 200 pF of cap_cmim at VOUT and VSENSE joined to VOUT through 1 Ohm. The
+crossing corners are in `crossings.md`.
 
 ## Regulation
 
@@ -75,6 +103,8 @@ starts from regulation.
 | VREF to VOUT gain at 10 kHz (own row) | at most 3 | 1.40 | 1.34 | 1.33 | 1.44 | 1.45 | dB |
 | Quiescent current at 10 uA and at 1 mA | at most 12 | 8.28 | | | | | uA |
 
+The specification states the quiescent current at tt only.
+
 ## Wake-up and power-down
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Unit |
@@ -83,11 +113,36 @@ starts from regulation.
 | VIN current peak during wake-up | at most 10 | 1.007 | 1.005 | 1.006 | 1.007 | 1.007 | mA |
 | VOUT at the end of the wake-up run | 1.152 to 1.248 | 1.198 | 1.197 | 1.197 | 1.198 | 1.198 | V |
 | VOUT peak during wake-up (own row) | at most 1.32 | 1.198 | 1.197 | 1.197 | 1.198 | 1.198 | V |
+| Soft-start time constant after power-down (own row) | 2 to 4.5 | 3.04 | 3.44 | 3.50 | 2.67 | 2.63 | us |
 | Power-down VIN current, 125 C | at most 1 | 0.294 | 0.228 | 0.228 | 0.376 | 0.376 | uA |
-| Power-down VIN current with VDDD at 0 V, 125 C (own row) | at most 1 | 0.279 | 0.221 | 0.221 | 0.355 | 0.355 | uA |
+| Power-down VIN current with VDDD at 0 V, 125 C (own row) | at most 1 | 0.278 | 0.221 | 0.221 | 0.355 | 0.355 | uA |
 | VOUT 15 to 20 us into power-down from 1.2 V, 125 C (own row) | at most 60 | 0.015 | 0.060 | 0.060 | 0.027 | 0.027 | mV |
 
 Most of the power-down current is the lockout, which must watch VIN in power-down too.
+
+## Power-on, brown-out and dip
+
+The por bench ramps VIN from 0 V in 20 us with EN high and a 1 mA load, drops it to 1.8 V
+(below the lockout's falling level) for 5 us and later to 2.5 V (above it) for 5 us, with 1 us
+edges.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Unit |
+|---|---|---|---|---|---|---|---|
+| VOUT peak on power-on (own row) | at most 1.32 | 1.197 | 1.190 | 1.192 | 1.198 | 1.198 | V |
+| VOUT peak after the brown-out (own row) | at most 1.32 | 1.197 | 1.190 | 1.193 | 1.198 | 1.198 | V |
+| VOUT peak after the dip to 2.5 V (own row) | at most 1.32 | 1.220 | 1.203 | 1.205 | 1.227 | 1.223 | V |
+| PGOOD while VOUT is below 93 %, share of VDDD (own row) | at most 0.1 | 0.000003 | 0.000002 | 0.000003 | 0.000043 | 0.000003 | |
+| PGOOD before the dip and at the end (own rows) | at least 0.6 | 1.2 | 1.08 | 1.08 | 1.32 | 1.32 | V |
+| FAULT, highest over the run (own row) | at most 0.1 | 0.0006 | 0.0005 | 0.0005 | 0.0008 | 0.0007 | V |
+
+PGOOD first rises 25.5 to 37.5 us after VIN starts (model bench, transistor runs), so the
+brown-out at 42 us starts from regulation. In the brown-out VIN falls at 0.9 to 1.8 V/us, and
+VIN_OK, with PGOOD, falls 0.12 to 0.26 us after VIN passes 2.39 V (read from the por waveforms of
+the CI run on commit a48e43f, which has these circuits). The sequencer's reset then powers the
+regulator down, and VOUT passes 93 % 2 to 14 ns after PGOOD has fallen; PGOOD leads because the
+same reset drives both. Because the lockout's mirror current drops with VIN's slope, it trips
+early on a steep fall, by hand from about 2 V/us at tt. A dip from 3.6 to 2.5 V in 1 us does not
+trip it.
 
 ## Blocks (own rows)
 
@@ -100,7 +155,7 @@ Most of the power-down current is the lockout, which must watch VIN in power-dow
 | CMP fall after 20 mV of overdrive | at most 1 | 0.48 | 0.39 | 0.48 | 0.58 | 0.46 | us |
 | CMP edges on a slow ramp through both thresholds | exactly 2 | 2 | 2 | 2 | 2 | 2 | |
 | CMP with the bias off | at most 100 | 0.000013 | 0.0000016 | 0.000039 | 0.00017 | 0.000026 | mV |
-| CMP with VIN_OK low, bias on, VOUT at 1.2 V | at most 100 | 0.0052 | 0.0050 | 0.0145 | 0.0076 | 0.0022 | mV |
+| CMP with VIN_OK low, bias on, VOUT at 1.2 V | at most 100 | 0.0052 | 0.0051 | 0.0150 | 0.0081 | 0.0022 | mV |
 | Bias: tail units within 2 % after enable | at most 1 | 0.66 | 0.85 | 0.73 | 0.47 | 0.56 | us |
 | Bias: least VDS margin of the cascoded outputs | at least 100 | 412 | 670 | 343 | 143 | 384 | mV |
 | Slowest level-shifter edge | at most 20 | 3.6 | 4.3 | 6.8 | 3.9 | 2.3 | ns |
@@ -108,8 +163,55 @@ Most of the power-down current is the lockout, which must watch VIN in power-dow
 | Same, 10 mismatch samples at tt | 2.5 to 2.65 | 2.550 to 2.587 | | | | | V |
 | Lockout fall, nominal | 2.35 to 2.45 | 2.395 | 2.395 | 2.397 | 2.397 | 2.394 | V |
 | Same, 10 mismatch samples at tt | 2.35 to 2.45 | 2.378 to 2.411 | | | | | V |
+| VIN_OK low while VIN is under 2.35 V, VDDD first | at most 100 | 0.0001 | 0.000006 | 0.0009 | 0.024 | 0.0001 | mV |
+| VIN_OK low with VREF at 0 V | at most 100 | 0.0001 | 0.000006 | 0.0009 | 0.024 | 0.0001 | mV |
 | Divider hold margin, nominal | at least 30 | 95.9 | 73.9 | 135.8 | 134.1 | 72.0 | mV |
 | Same, 10 mismatch samples at tt | at least 30 | 94.1 to 98.3 | | | | | mV |
+| Hold switch's gate with VREFS at 1.0 V | at most 300 | 0.028 | 0.033 | 0.037 | 0.028 | 0.022 | mV |
+
+## Real-number model
+
+`model/ldo_top.sv` is a real-number SystemVerilog model of the macro with the same pins, for
+chip simulation in Icarus: VIN, VREF, VOUT and the load current are reals, the logic pins are
+logic, and the sequencer inside is the RTL itself. Its equations and parameters, and how you give
+it a corner's values, are in `model.md`. Each corner's parameters come from short block runs of
+that corner (lockout, bias, soft start and hold, divider, discharge, 10 to 40 uA and 10 to 200 uA
+load ramps on the regulator held in regulation, comparator), never from the runs that it is compared with.
+
+| Figure (transistors / model, error) | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| Wake-up at 1 mA, as in the wake bench (us) | | 14.52 / 13.50 | 18.74 / 18.50 | 16.29 / 14.50 | 12.86 / 11.50 | 12.85 / 13.88 |
+| Wake-up error | at most 15 % | 7.0 % | 1.3 % | 11.0 % | 10.6 % | 8.1 % |
+| PGOOD after the start of a 20 us VIN ramp with EN high (us) | | 29.50 / 29.50 | 37.51 / 37.50 | 33.50 / 34.50 | 25.50 / 26.50 | 27.50 / 27.50 |
+| PGOOD time error (own row) | at most 15 % | 0.03 % | 0.02 % | 3.0 % | 3.9 % | 0.03 % |
+| Undershoot, 10 uA to 1 mA in 5 us (mV) | | 52.6 / 50.0 | 56.7 / 53.1 | 70.1 / 65.0 | 78.4 / 70.5 | 48.1 / 46.3 |
+| Undershoot error (own row) | at most 15 % | 4.9 % | 6.4 % | 7.3 % | 10.0 % | 3.6 % |
+
+The transistor runs in this table are the model bench's own: the wake bench's conditions over
+40 us, the first 48 us of the por bench's VIN ramp, and the step bench's edge over 40 us. PGOOD
+moves on CLK edges, so the model's PGOOD time mostly lands on the same edge as the transistors'.
+The model's loop gain follows a power of the pass current whose exponent each corner's two load
+ramps give (10 to 40 uA and 10 to 200 uA). The model's figures come from `signoff sim
+signoff/notaf_ldo.toml model --corner C` at each corner, run on the model of the commit after
+2f273a2 with the circuits of 3ab6c05.
+
+## Sequencer
+
+The sequencer's self-checking bench runs the model with the RTL in Icarus and checks each
+transition of the sequence table at its exact clock edge: BIAS_EN at the third edge, PGOOD four
+edges after CMP, FAULT at the 64th cycle without CMP and not the 63rd, in START and in GOOD, held
+until OFF, PGOOD falling with CLK stopped, EN, RSTN and VIN_OK acting without a clock, and a
+brown-out through the model's VIN. The reset test starts every register unknown and resets it
+through each of EN, RSTN and VIN_OK, with CLK stopped and running, on the RTL and on the
+synthesised netlist of kit cells. In the run above the bench made 46 checks and the reset test 63
+on each view: 0 failures, 0 unknown outputs (rows logic_bench and logic_reset).
+
+The kit's stock OpenROAD flow places and routes the sequencer (`flow.md`). Timed one corner at a
+time with the routed parasitics and a 5 % derate, its worst slack is 8.70 ns (setup) and 0.373 ns
+(hold) at slow_1p08V_125C, and 9.34 ns and 0.128 ns at fast_1p32V_m40C. The router and the
+antenna check report 0 violations. The block has 55 cells (1098 um2) in a 100 by 100 um core.
+The flow's `make lvs` fails as installed, so the routed block has no LVS; its KLayout DRC is not
+run either.
 
 ## Layout
 
@@ -121,19 +223,29 @@ Most of the power-down current is the lockout, which must watch VIN in power-dow
 The three inputs of ldo_ea lie in one common-centroid row with dummies at both ends, its mirror
 units are interdigitated and its tail units sit in one row with dummies. The comparator's two
 pairs are cross-coupled. Substrate ties ring every NMOS group and each PMOS well is tied to its
-source rail; the comparator's VDDD devices have a well of their own. Pictures:
-`img/layout_ldo_ea.png` and `img/layout_ldo_pgood.png`.
+source rail; the comparator's VDDD devices have a well of their own. The areas come from the
+configurations' extraction in the CI run on commit 915a730.
+
+![ldo_ea](img/layout_ldo_ea.png)
+
+![ldo_pgood](img/layout_ldo_pgood.png)
+
+![ldo_seq, routed](img/ldo_seq_routed.png)
 
 ## Curves
 
-Drawn by `make plots` from runs at tt on the schematic of the first cut, not yet redrawn with the
-extracted core:
+The curves are drawn by `make plots` (`tclsh scripts/plots.tcl -from` the run above) from the tt
+runs of that signoff run, with the extracted core; the step bench's deck was run once more to
+write its waveform.
 
-- `img/wake_tt.png`: VOUT, PGOOD and VIN current from EN at 1 mA (wake bench).
-- `img/loop_tt.png`: loop gain and phase from Tian's injection at 10 uA, 200 uA and 2 mA.
-- `img/psrr_tt.png`: VIN to VOUT rejection at 1 mA.
+![Wake-up](img/wake_tt.png)
 
-## Not characterised yet
+![Load step](img/step_tt.png)
 
-The real-number model, the sequencer's self-checking bench and reset test and the sequencer's
-routed flow are not built yet; `signoff/pending` lists them.
+![Loop gain](img/loop_tt.png)
+
+![PSRR](img/psrr_tt.png)
+
+![Power-on](img/por_tt.png)
+
+![Model against transistors](img/model_wake_tt.png)

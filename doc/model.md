@@ -51,12 +51,14 @@ follows it:
 
     e = (FB - VREFS) / c
     u = e + tau_z de/dt + (dV_load sqrt(I_pass / 200 uA) - V_offset) / (1.2 c)
-    dI_pass/dt = -G sqrt(I_pass / 200 uA) u
+    dI_pass/dt = -G (I_pass / 200 uA)^m u
     C_L dVOUT/dt = I_pass - ILOAD,   C_L = 200 pF
 
-The loop gain G grows with the square root of the pass current, because the pass device's
-transconductance does; below 10 uA it is held at its 10 uA value so that the loop can start from
-zero current. In steady state VOUT is 1.2 VREFS + V_offset - dV_load sqrt(I / 200 uA).
+The loop gain follows the pass device's transconductance, which grows with the square root of the
+current in strong inversion and in proportion to it in weak inversion. The exponent m lies between
+these, and each corner has its own, so that a fast corner's weaker gain at light load is kept.
+Below 10 uA the gain is held at its 10 uA value so that the loop can start from zero current. In
+steady state VOUT is 1.2 VREFS + V_offset - dV_load sqrt(I / 200 uA).
 A load step droops VOUT by what the decap gives before the gate has moved, and the droop depends
 on the edge as well as on the current. VOUT never rises above VIN. In power-down, or with VIN_OK
 low, VOUT discharges with its own time constant besides the load.
@@ -85,7 +87,8 @@ named in the source file. The bench writes each corner's set as `defparam` lines
 | DIVIDER_TAU_S | recharge of C_top with FB held at VREFS by an ideal amplifier | `pass.sp`, ldo_pass |
 | DISCHARGE_TAU_S | VOUT on 200 pF with PD_H high | `pass.sp` |
 | LOOP_GAIN_A_PER_VS | G at 200 uA, the ramp's slope over the model's error left at the end of a 10 to 200 uA ramp in 5 us | `loop.sp`, ldo_core held in regulation |
-| LOOP_SETTLE_TAU_S | tau_z with which the model recovers from that ramp with the transistors' time constant | `loop.sp` |
+| LOOP_GAIN_EXPONENT | m, fitted with tau_z so that the model's droops on that ramp and on a 10 to 40 uA ramp in 5 us come closest to the transistors' | `loop.sp`, `light.sp` |
+| LOOP_SETTLE_TAU_S | tau_z, from the same fit | `loop.sp`, `light.sp` |
 | LOAD_DROP_V | dV_load, VOUT at 10 uA less VOUT at 200 uA over 1 - sqrt(10/200) | `loop.sp` |
 | VOUT_OFFSET_V | VOUT at the light load less 1.2 VREF | `loop.sp` |
 | CMP_RISE_V, CMP_FALL_V | VOUT at which CMP rises and falls, 5 mV/us ramps, VREF at 1.0 V | `pgood.sp`, ldo_pgood with ldo_bias and ldo_pass |
@@ -103,10 +106,11 @@ figures and their error in per cent:
 | VIN from 0 V in 20 us with EN high, 1 mA | first PGOOD rise from the start of the ramp | model_pgood_ramp |
 | 10 uA to 1 mA in 5 us | undershoot | model_undershoot |
 
-It also prints the droop of the 10 to 200 uA ramp that the loop parameters come from, in the
-transistors and in the model, and the transistors' recovery time constant after that ramp. The
-droop is not fitted, so the pair shows how well the loop equations carry over to a second figure
-of the same run. The run folder keeps `wake.dat` (transistors) and `model_wake.dat` (model), VOUT and
+It also prints the droops of the two block ramps that the loop parameters come from, in the
+transistors and in the whole model, and the recovery time constant after the 10 to 200 uA ramp, in
+the transistors and in the model's loop equations. The droops are fitted, so their pairs only show
+that the model in Icarus follows the fit. The recovery is not fitted, and its pair shows how well
+the loop equations carry over to a second figure of the same run. The run folder keeps `wake.dat` (transistors) and `model_wake.dat` (model), VOUT and
 PGOOD against time in plain columns, for plots.
 
 ## Use in a chip simulation
@@ -122,6 +126,16 @@ circuit draws from VOUT (for a resistive load, VOUT over its resistance). To tak
 `model_params.svh` inside your testbench module and name the model's instance `dut`, because its
 `defparam` lines address `dut`. `model/ldo_top_tb.sv` shows the three comparison cases.
 
+## Planted fault
+
+The circuit fault `tests/faults/circuit_softstart_resistor.patch` types the soft-start resistor's
+length as 91 um instead of 19 um. The row softstart_tau of the block bench `softstart` catches it
+at every corner, and the model follows it. With the patch applied to a copy of commit 3ab6c05,
+`signoff sim signoff/notaf_ldo.toml model --corner tt` took a soft-start time constant of 7.00 us
+from the block run (3.12 us without the patch) and gave a wake-up of 26.8 us in the model against
+26.1 us in the transistors (14.4 and 14.5 us without it). That run used the model of commit
+3ab6c05, whose loop gain still followed the square root of the pass current.
+
 ## Limits
 
 The model does not cover:
@@ -131,4 +145,5 @@ The model does not cover:
 - the lockout's dependence on VIN's slope (it trips early on steep falls) and the VREF-present
   detector's own delay, which the rise delay includes for a 20 us ramp from 0 V only;
 - the VDDD detector, and VREF or IBIAS arriving after VIN;
-- the overshoot when the load falls, which follows the same loop equations but was not compared.
+- the overshoot when the load falls, which follows the same loop equations but was not compared;
+- the recovery after a load step at ff_hot, which is about twice as slow as the transistors'.

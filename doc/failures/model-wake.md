@@ -29,7 +29,9 @@ compared with the transistor wake and power-on runs of the same bench (`benches/
   and CMP rises near 1.05 V of VOUT. The ref block run now measures that share (REF_SAG), and the
   model scales the thresholds with the pin.
 
-Result at tt, with the loop's settling time constant searched as `model-load-step.md` describes
-(`signoff sim signoff/notaf_ldo.toml model --corner tt`): wake-up 14.42 us against 14.52 us
-(0.7 %), power-on PGOOD 29.50 us against 29.50 us (0.03 %), undershoot 49.8 mV against 52.6 mV
-(5.3 %).
+Result at tt, with the loop's gain exponent and settling time constant fitted to the two block
+ramps as the note on the model's droop (Model droop not proportional to the load step) describes
+(`signoff sim signoff/notaf_ldo.toml model --corner tt`): wake-up 13.50 us against 14.52 us
+(7.0 %), power-on PGOOD 29.50 us against 29.50 us (0.03 %), undershoot 50.0 mV against 52.6 mV
+(4.9 %). With the earlier fit of the settling time constant to the recovery the wake-up was
+14.42 us (0.7 %), and the undershoot at ff_cold missed its row.
