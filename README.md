@@ -35,8 +35,9 @@ placed and routed by the kit's stock OpenROAD flow (`doc/flow.md`).
 ## Results
 
 Figures are the worst over the five corners of the locked limits (tt; ss at 2.7 V, -40 and
-125 C; ff at 3.6 V, -40 and 125 C) from the run of `signoff run signoff/notaf_ldo.toml` on
-commit 3ab6c05, started on 2026-12-26 at 02:36 UTC in a copy of the project. The error amplifier
+125 C; ff at 3.6 V, -40 and 125 C) from the CI run on a clean clone of commit dfeef34, started on
+2026-12-26 at 03:11 UTC, in which `signoff run` ended SIGNOFF PASS on every configuration and
+caught the four planted faults. The error amplifier
 and the comparator are their extracted layouts (Magic, capacitance only); the other blocks are
 schematics with junction areas and estimated wire loads, and the sequencer is kit cells at
 transistor level. The datasheet, `doc/datasheet.md`, gives each corner.
@@ -61,10 +62,9 @@ transistor level. The datasheet, `doc/datasheet.md`, gives each corner.
 | Routed sequencer, worst setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 0.128 ns (hold, fast) | routed layout |
 | Routed sequencer, router and antenna violations | 0 | 0 | routed layout |
 
-The model rows come from `signoff sim signoff/notaf_ldo.toml model` at each corner on the model
-that followed that run, with the same circuits. The drawn blocks pass their own configurations (CI run on commit 915a730; neither block
-has changed since): DRC clean, LVS match, phase margin (ldo_ea) and wake-up time (ldo_pgood) met
-with the block extracted. ldo_ea covers 4383.5 um2 and ldo_pgood 1731.9 um2.
+The drawn blocks pass their own configurations in the same run: DRC clean, LVS match, phase
+margin (ldo_ea) and wake-up time (ldo_pgood) met with the block extracted. ldo_ea covers
+4383.5 um2 and ldo_pgood 1731.9 um2. The run took 22.4 minutes on 8 cores, `make test` included.
 
 ## Use
 

@@ -34,7 +34,7 @@ regulation is lost. A lockout keeps the macro in power-down until VIN is valid.
 | Junction temperature | -40 to 125 C |
 | Load current | 10 uA to 2 mA |
 | Decoupling at VOUT | 200 pF on chip |
-| VREF | 1.0 V, source impedance up to 10 kOhm |
+| VREF | 1.0 V through a 10 kOhm source, which is part of the soft start's time constant |
 | IBIAS | 500 nA, source shunt of 20 MOhm and 1 pF or more |
 | CLK | 1 MHz |
 
@@ -72,14 +72,14 @@ pass device carries 2 mA at every corner, so a slow VIN ramp does not set FAULT.
 
 ## Figures and their source
 
-Every transistor figure below comes from `signoff run signoff/notaf_ldo.toml` on commit 3ab6c05,
-started on 2026-12-26 at 02:36 UTC in a copy of the project. In those benches the error
-amplifier with its compensation network (ldo_ea) and the comparator (ldo_pgood) are their
-extracted layouts (Magic, capacitance only). The other blocks are schematics with junction areas
-and estimated wire loads, and the sequencer is kit cells at transistor level. Model figures come
-from the bench `model`, run at each corner as named in their section, and the sequencer's figures from its benches `seqbench`
-and `flow`. The drawn blocks' own configurations, `notaf_ldo_ea` and `notaf_ldo_pgood`, ended
-SIGNOFF PASS in the CI run on commit 915a730; neither block has changed since.
+Every figure below comes from the CI run on a clean clone of commit dfeef34, started on
+2026-12-26 at 03:11 UTC, in which `signoff run` ended SIGNOFF PASS on all three configurations.
+In the regulator's benches the error amplifier with its compensation network (ldo_ea) and the
+comparator (ldo_pgood) are their extracted layouts (Magic, capacitance only). The other blocks are
+schematics with junction areas and estimated wire loads, and the sequencer is kit cells at
+transistor level. Model figures come from the bench `model` of the same run, and the sequencer's
+figures from its benches `seqbench` and `flow`. The drawn blocks' own configurations,
+`notaf_ldo_ea` and `notaf_ldo_pgood`, add DRC, LVS and their own rows on each block alone.
 
 Corners are those of the locked limits: tt at 3.3 V and 27 C; ss_cold and ss_hot at 2.7 V and
 -40 C and 125 C; ff_hot and ff_cold at 3.6 V and 125 C and -40 C. Resistor and capacitor corners
@@ -191,9 +191,7 @@ The transistor runs in this table are the model bench's own: the wake bench's co
 40 us, the first 48 us of the por bench's VIN ramp, and the step bench's edge over 40 us. PGOOD
 moves on CLK edges, so the model's PGOOD time mostly lands on the same edge as the transistors'.
 The model's loop gain follows a power of the pass current whose exponent each corner's two load
-ramps give (10 to 40 uA and 10 to 200 uA). The model's figures come from `signoff sim
-signoff/notaf_ldo.toml model --corner C` at each corner, run on the model of the commit after
-2f273a2 with the circuits of 3ab6c05.
+ramps give (10 to 40 uA and 10 to 200 uA).
 
 ## Sequencer
 
@@ -223,8 +221,8 @@ run either.
 The three inputs of ldo_ea lie in one common-centroid row with dummies at both ends, its mirror
 units are interdigitated and its tail units sit in one row with dummies. The comparator's two
 pairs are cross-coupled. Substrate ties ring every NMOS group and each PMOS well is tied to its
-source rail; the comparator's VDDD devices have a well of their own. The areas come from the
-configurations' extraction in the CI run on commit 915a730.
+source rail; the comparator's VDDD devices have a well of their own. The areas and the checks
+come from the blocks' own configurations in the same CI run.
 
 ![ldo_ea](img/layout_ldo_ea.png)
 
@@ -234,9 +232,9 @@ configurations' extraction in the CI run on commit 915a730.
 
 ## Curves
 
-The curves are drawn by `make plots` (`tclsh scripts/plots.tcl -from` the run above) from the tt
-runs of that signoff run, with the extracted core; the step bench's deck was run once more to
-write its waveform.
+The curves are drawn by `tclsh scripts/plots.tcl -from build/signoff/notaf_ldo/spec` in that CI
+clone, from the tt runs of its signoff run, with the extracted core; the step bench's deck was
+run once more there to write its waveform.
 
 ![Wake-up](img/wake_tt.png)
 
