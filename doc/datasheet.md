@@ -66,7 +66,8 @@ cleared only in OFF.
 The lockout compares a divider of VIN with VREF. VIN_OK rises near 2.57 V and falls near 2.40 V
 of VIN, and while it is low the macro is in OFF whatever EN says, so you can raise EN before VIN.
 On a 2 us step of VIN, VIN_OK rises 0.71 to 0.99 us after VIN passes the release level and falls
-0.23 to 0.31 us after it passes the falling level (uvlo bench, run named below). After a brown-out
+0.23 to 0.31 us after it passes the falling level (uvlo bench on the schematic of ldo_lvlshift,
+run named below). After a brown-out
 below the falling level the macro restarts with a soft start. Above 2.5 V the
 pass device carries 2 mA at every corner, so a slow VIN ramp does not set FAULT.
 
@@ -113,7 +114,7 @@ The specification states the quiescent current at tt only.
 | VIN current peak during wake-up | at most 10 | 1.007 | 1.005 | 1.006 | 1.007 | 1.007 | mA |
 | VOUT at the end of the wake-up run | 1.152 to 1.248 | 1.198 | 1.197 | 1.197 | 1.198 | 1.198 | V |
 | VOUT peak during wake-up (own row) | at most 1.32 | 1.198 | 1.197 | 1.197 | 1.198 | 1.198 | V |
-| Soft-start time constant after power-down (own row) | 2 to 4.5 | 3.04 | 3.44 | 3.50 | 2.67 | 2.63 | us |
+| Soft-start time constant after power-down, ldo_ref schematic with the extracted ldo_ea (own row) | 2 to 4.5 | 3.04 | 3.44 | 3.50 | 2.67 | 2.63 | us |
 | Power-down VIN current, 125 C | at most 1 | 0.294 | 0.228 | 0.228 | 0.376 | 0.376 | uA |
 | Power-down VIN current with VDDD at 0 V, 125 C (own row) | at most 1 | 0.278 | 0.221 | 0.221 | 0.355 | 0.355 | uA |
 | VOUT 15 to 20 us into power-down from 1.2 V, 125 C (own row) | at most 60 | 0.015 | 0.060 | 0.060 | 0.027 | 0.027 | mV |
@@ -138,13 +139,17 @@ edges.
 PGOOD first rises 25.5 to 37.5 us after VIN starts (model bench, transistor runs), so the
 brown-out at 42 us starts from regulation. In the brown-out VIN falls at 0.9 to 1.8 V/us, and
 VIN_OK, with PGOOD, falls 0.12 to 0.26 us after VIN passes 2.39 V (read from the por waveforms of
-the CI run on commit a48e43f, which has these circuits). The sequencer's reset then powers the
-regulator down, and VOUT passes 93 % 2 to 14 ns after PGOOD has fallen; PGOOD leads because the
+the CI run on commit a48e43f, which has these circuits, extracted core). The sequencer's reset
+then powers the regulator down, and VOUT passes 93 % 2 to 14 ns after PGOOD has fallen; PGOOD leads because the
 same reset drives both. Because the lockout's mirror current drops with VIN's slope, it trips
 early on a steep fall, by hand from about 2 V/us at tt. A dip from 3.6 to 2.5 V in 1 us does not
 trip it.
 
 ## Blocks (own rows)
+
+The comparator rows simulate the extracted ldo_pgood, and the hold rows the extracted ldo_ea with
+the schematics of ldo_ref, ldo_bias and ldo_pass. The bias, level-shifter and lockout rows are
+benches of those blocks' schematics.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Unit |
 |---|---|---|---|---|---|---|---|
@@ -187,8 +192,9 @@ load ramps on the regulator held in regulation, comparator), never from the runs
 | Undershoot, 10 uA to 1 mA in 5 us (mV) | | 52.6 / 50.0 | 56.7 / 53.1 | 70.1 / 65.0 | 78.4 / 70.5 | 48.1 / 46.3 |
 | Undershoot error (own row) | at most 15 % | 4.9 % | 6.4 % | 7.3 % | 10.0 % | 3.6 % |
 
-The transistor runs in this table are the model bench's own: the wake bench's conditions over
-40 us, the first 48 us of the por bench's VIN ramp, and the step bench's edge over 40 us. PGOOD
+The model's figures come from the model in Icarus, the others from transistors with the
+extracted core. The transistor runs in this table are the model bench's own: the wake bench's
+conditions over 40 us, the first 48 us of the por bench's VIN ramp, and the step bench's edge over 40 us. PGOOD
 moves on CLK edges, so the model's PGOOD time mostly lands on the same edge as the transistors'.
 The model's loop gain follows a power of the pass current whose exponent each corner's two load
 ramps give (10 to 40 uA and 10 to 200 uA).

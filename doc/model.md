@@ -146,4 +146,8 @@ The model does not cover:
   detector's own delay, which the rise delay includes for a 20 us ramp from 0 V only;
 - the VDDD detector, and VREF or IBIAS arriving after VIN;
 - the overshoot when the load falls, which follows the same loop equations but was not compared;
-- the recovery after a load step at ff_hot, which is about twice as slow as the transistors'.
+- the recovery after a load step at ff_hot, which is about twice as slow as the transistors';
+- the lockout's static falling level: UVLO_FALL_V is read on a 0.1 V/us ramp, so it already
+  holds the fall delay's share of the ramp, up to about 20 mV with the delays of 0.08 to 0.22 us
+  that the CI run on commit 3fbcd10 measured, and the model adds that delay once more on a
+  falling VIN.
