@@ -133,7 +133,7 @@ length as 91 um instead of 19 um. The row softstart_tau of the block bench `soft
 at every corner, and the model follows it. With the patch applied to a copy of commit 3ab6c05,
 `signoff sim signoff/notaf_ldo.toml model --corner tt` took a soft-start time constant of 7.00 us
 from the block run (3.12 us without the patch) and gave a wake-up of 26.8 us in the model against
-26.1 us in the transistors (14.4 and 14.5 us without it). That run used the model of commit
+26.1 us in the transistors with the extracted core (14.4 and 14.5 us without it). That run used the model of commit
 3ab6c05, whose loop gain still followed the square root of the pass current.
 
 ## Limits

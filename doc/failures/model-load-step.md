@@ -1,6 +1,8 @@
 # Model droop not proportional to the load step
 
-A droop per mA taken from a small load ramp does not carry to the 10 uA to 1 mA step. In the tt
+A droop per mA taken from a small load ramp does not carry to the 10 uA to 1 mA step. Every
+transistor figure here simulates the extracted ldo_ea and ldo_pgood with the other blocks as
+schematics. In the tt
 loop run of the model bench (`benches/model/loop.sp`, 10 to 200 uA in 5 us) VOUT fell 21.2 mV,
 0.112 mV/uA; scaled to 990 uA that is 110 mV, while the step run (`benches/model/step.sp`) fell
 52.6 mV. The droop's lowest point comes about 1 us into the ramp in both runs, and the error

@@ -1,6 +1,8 @@
 # Model wake-up too slow
 
-The first versions of the real-number model woke up late against the transistors at tt. Each
+The first versions of the real-number model woke up late against the transistors at tt (the
+model bench's transistor runs simulate the extracted ldo_ea and ldo_pgood with the other blocks
+as schematics). Each
 attempt below was run by hand at tt with the parameters of the model bench's block runs and
 compared with the transistor wake and power-on runs of the same bench (`benches/model/wake.sp`,
 `benches/model/por.sp`: 14.52 us and 29.50 us).
