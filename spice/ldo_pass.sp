@@ -34,10 +34,13 @@ XCB7 FB VREFH cap_cmim w=42.6u l=42.6u
 * power-good string, unshaped
 XRPG1 VSENSE PGF VSS rhigh w=0.5u l=142u b=0
 * 0.42 MOhm: PGF at 1.0 V for VOUT of 1.044 V
-XRPG2 PGF PGR VSS rhigh w=0.5u l=209u b=0
-* 0.62 MOhm: PGR at 1.0 V for VOUT of 1.116 V
-XRPG3 PGR VSS VSS rhigh w=0.5u l=3033u b=0
-* 8.96 MOhm
+XRPG2 PGF PGR VSS rhigh w=0.5u l=200u b=0
+* 0.59 MOhm: PGR at 1.0 V for VOUT of 1.113 V, 3 mV under 93 %, because the comparator's own offset
+* puts its slow-ramp threshold 4 mV above the tap's
+XRPG3 PGR VSS VSS rhigh w=0.5u l=3042u b=0
+* 8.99 MOhm, with the middle segment 9.58 MOhm as before, so PGF does not move
+XCPG VSENSE PGR cap_cmim w=25.8u l=25.8u
+* 1 pF: the string's own capacitance held PGR about 200 ns behind VOUT on the wake-up ramp
 
 * wire loads
 XCW1 GATE VSS cparasitic c=10f

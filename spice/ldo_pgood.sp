@@ -20,17 +20,48 @@ XSTEER_RISE SOURCE_RISE OUT_HBB TAIL VSS sg13_hv_nmos w=2u l=0.5u
 XSTEER_FALL SOURCE_FALL OUT_HB TAIL VSS sg13_hv_nmos w=2u l=0.5u
 * millivolts of drop at 1 uA
 
+* Hold the reference through the soft start
+* The soft start draws up to 66 uA through the VREF pin's source impedance, so the pin sags by up to
+* two thirds of the soft start's remaining step, and the comparator tripped at 90 % of VOUT on the
+* wake-up ramp. The pair's reference is sampled while the bias is off, held until the first rising
+* decision and then tracks the pin again. The filter resistor makes the hold insensitive to the few
+* nanoseconds between BIAS_EN_H and the soft start's switch.
+XHOLD_FILTER VREF REF_FILTER VSS rhigh w=0.5u l=74u b=0
+* about 200 kOhm: 200 ns with the hold capacitor
+XHOLD_SWITCH REF_FILTER TRACK REF_HELD VSS sg13_hv_nmos w=0.5u l=0.5u
+* at least 1.3 V of gate drive with the source at 1 V; under 1 mV of charge on opening
+XHOLD_CAP REF_HELD VSS cap_cmim w=25.8u l=25.8u
+* 1 pF: tens of fA of leakage move it by well under 1 mV over the wake-up
+
+* Remember the first rising decision
+* A NOR latch is set by OUT_HB and cleared while the bias is off. TRACK is low only with the bias on
+* and the latch clear.
+XBIAS_OFFP BIAS_OFF BIAS_EN_H VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XBIAS_OFFN BIAS_OFF BIAS_EN_H VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XSEEN_P1 SEEN_1 BIAS_OFF VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XSEEN_P2 SEEN SEEN_B SEEN_1 VIN sg13_hv_pmos w=0.5u l=0.5u
+XSEEN_N1 SEEN BIAS_OFF VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XSEEN_N2 SEEN SEEN_B VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XSEEN_BP1 SEEN_B_1 OUT_HB VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XSEEN_BP2 SEEN_B SEEN SEEN_B_1 VIN sg13_hv_pmos w=0.5u l=0.5u
+XSEEN_BN1 SEEN_B OUT_HB VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XSEEN_BN2 SEEN_B SEEN VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XTRACK_P1 TRACK BIAS_EN_H VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XTRACK_P2 TRACK SEEN_B VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XTRACK_N1 TRACK BIAS_EN_H TRACK_1 VSS sg13_hv_nmos w=0.5u l=0.5u
+XTRACK_N2 TRACK_1 SEEN_B VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+
 * Rising threshold pair, halves cross-coupled in the layout
-XREF_RISE1 MIRROR VREF SOURCE_RISE VSS sg13_hv_nmos w=2u l=2u
-XREF_RISE2 MIRROR VREF SOURCE_RISE VSS sg13_hv_nmos w=2u l=2u
+XREF_RISE1 MIRROR REF_HELD SOURCE_RISE VSS sg13_hv_nmos w=2u l=2u
+XREF_RISE2 MIRROR REF_HELD SOURCE_RISE VSS sg13_hv_nmos w=2u l=2u
 * weak inversion at 500 nA, 8 um2 for a few mV of offset
 XSENSE_RISE1 OUT_H PGR SOURCE_RISE VSS sg13_hv_nmos w=2u l=2u
 XSENSE_RISE2 OUT_H PGR SOURCE_RISE VSS sg13_hv_nmos w=2u l=2u
 * matches its reference device
 
 * Falling threshold pair, halves cross-coupled in the layout
-XREF_FALL1 MIRROR VREF SOURCE_FALL VSS sg13_hv_nmos w=2u l=2u
-XREF_FALL2 MIRROR VREF SOURCE_FALL VSS sg13_hv_nmos w=2u l=2u
+XREF_FALL1 MIRROR REF_HELD SOURCE_FALL VSS sg13_hv_nmos w=2u l=2u
+XREF_FALL2 MIRROR REF_HELD SOURCE_FALL VSS sg13_hv_nmos w=2u l=2u
 * weak inversion at 500 nA, 8 um2 for a few mV of offset
 XSENSE_FALL1 OUT_H PGF SOURCE_FALL VSS sg13_hv_nmos w=2u l=2u
 XSENSE_FALL2 OUT_H PGF SOURCE_FALL VSS sg13_hv_nmos w=2u l=2u
