@@ -20,10 +20,14 @@ setup:
 build: seq spiceinit layout
 
 # Sequencer: synthesis and its transistor-level netlist
-seq: build/seq/ldo_seq.sp
+seq: build/seq/ldo_seq.sp build/seq/ldo_seq_good.ic
 build/seq/ldo_seq.sp: rtl/ldo_seq.sv scripts/synth_seq.tcl scripts/seq_netlist.tcl
 	yosys -q -c scripts/synth_seq.tcl
 	tclsh scripts/seq_netlist.tcl
+
+# Registers of the netlist in GOOD, for the bench that starts in regulation
+build/seq/ldo_seq_good.ic: build/seq/ldo_seq.sp scripts/seq_state.tcl
+	tclsh scripts/seq_state.tcl
 
 # Drawn core: each script writes its cell and the generated devices into build/layout/CELL/
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

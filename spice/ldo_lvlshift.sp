@@ -68,6 +68,26 @@ XDET_INVN DET_B DET VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 * light load on the weak detector node
 XWIRE_DET_B DET_B VSS cparasitic c=3f
 
+* Wait after VDDD returns
+* The sequencer's registers come up in any state when VDDD returns, so VIN_OK, its reset, is held low
+* for about a microsecond after the detector sees VDDD again. WAIT is pulled to VIN while VDDD is
+* absent and discharged by a small sink once it is back; the sink is gated by the detector, so neither
+* state draws current.
+XWAIT_SET WAIT DET_B VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XWAIT_SINK WAIT IBIAS WAIT_1 VSS sg13_hv_nmos w=0.5u l=8u
+* 1/8 of the IBIAS unit: 60 nA
+XWAIT_GATE WAIT_1 DET_B VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XWAIT_DELAY WAIT VSS cap_cmim w=5u l=5u
+* 37 fF: with the inverter and the wire, 1 to 1.5 us from VIN to the inverter's threshold
+XWAIT_INVP WAIT_B WAIT VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XWAIT_INVN WAIT_B WAIT VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XWAIT_BUFP WAIT_H WAIT_B VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XWAIT_BUFN WAIT_H WAIT_B VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XWIRE_WAIT WAIT VSS cparasitic c=3f
+XWIRE_WAIT_1 WAIT_1 VSS cparasitic c=2f
+XWIRE_WAIT_B WAIT_B VSS cparasitic c=2f
+XWIRE_WAIT_H WAIT_H VSS cparasitic c=3f
+
 * Divide VIN
 * 11 units above the tap and 7 below it, 1.45 MOhm a unit, so VREF meets the tap at 18/7 of VREF
 * (2.571 V). Once VIN is valid the bottom switch opens and adds 0.857 units below the tap, which
@@ -242,15 +262,19 @@ XPD_FORCE PD_LATCH_B FORCE VSS VSS sg13_hv_nmos w=1u l=0.5u
 * A VIN-domain node is undefined while VIN is low, so the VDDD side defaults to low: the follower can
 * only raise SENSE_VDDD while OK_H is high, and the leak holds it low when VIN is absent.
 XOK_NORP1 OK_1 LOCKOUT_H VIN VIN sg13_hv_pmos w=1u l=0.5u
-XOK_NORP2 OK_H BELOW OK_1 VIN sg13_hv_pmos w=1u l=0.5u
+XOK_NORP2 OK_2 BELOW OK_1 VIN sg13_hv_pmos w=1u l=0.5u
+XOK_NORP3 OK_H WAIT_H OK_2 VIN sg13_hv_pmos w=1u l=0.5u
 XOK_NORN1 OK_H LOCKOUT_H VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XOK_NORN2 OK_H BELOW VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-* OK_H is VALID_H cut short by BELOW
+XOK_NORN3 OK_H WAIT_H VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+* OK_H is VALID_H cut short by BELOW and held off by WAIT_H
+XWIRE_OK_2 OK_2 VSS cparasitic c=2f
 XWIRE_OK_H OK_H VSS cparasitic c=3f
 XOK_FOLLOW VDDD OK_H SENSE_VDDD VSS sg13_hv_nmos w=1u l=0.5u
 * OK_H at 2.35 V or more passes the whole of VDDD
 XOK_CLEAR SENSE_VDDD LOCKOUT_H VSS VSS sg13_hv_nmos w=1u l=0.5u
 XOK_CLEAR_FAST SENSE_VDDD BELOW VSS VSS sg13_hv_nmos w=1u l=0.5u
+XOK_CLEAR_WAIT SENSE_VDDD WAIT_H VSS VSS sg13_hv_nmos w=1u l=0.5u
 * clear VIN_OK as soon as the lockout or BELOW trips
 XOK_LEAK SENSE_VDDD VDDD VSS VSS sg13_hv_nmos w=0.3u l=400u
 * about 10 nA from VDDD while VIN_OK is high; one device, because the inner nodes of a stack of

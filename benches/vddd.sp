@@ -1,0 +1,72 @@
+* vddd: VDDD lost and restored in regulation, whole circuit with the sequencer in cells
+
+.include fixture.inc
+.include ../spice/ldo_core.sp
+.include ../build/seq/ldo_seq.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include nodeset.inc
+.include ../build/seq/ldo_seq_good.ic
+.param iload=1m
+
+* Start in regulation
+* The analog blocks start from the regulating point and the sequencer's registers from GOOD
+* (scripts/seq_state.tcl), which saves the 20 us of a wake-up in cells. The logic keeps the wake
+* bench's solver options (doc/failures/logic-timestep.md).
+.options itl4=50 trtol=1 abstol=1e-10 vntol=1e-5
+
+* VIN present, VDDD lost for 3 us with 1 us edges
+VIN VIN 0 {vdd}
+VDDD VDDD 0 pwl(0 {vddd} 1u {vddd} 2u 0 5u 0 6u {vddd})
+
+* Clock, EN and RSTN driven from VDDD
+VSHAPE SHAPE 0 pulse(0 1 0.5u 5n 5n 495n 1u)
+BCLK CLKSRC 0 V = v(VDDD) * v(SHAPE)
+RCLK CLKSRC CLK 1k
+CCLK CLK 0 1p
+RRSTN VDDD RSTN 1k
+REN VDDD EN 1k
+
+* Macro as ldo_top joins it, so that the start point reaches both parts
+XDUT VIN 0 VDDD VREF IBIAS BIAS_EN PD VOUT VSENSE CMP VIN_OK ldo_core
+XSEQ CLK EN RSTN VIN_OK CMP BIAS_EN PD PGOOD FAULT VDDD 0 ldo_seq
+RSENSE VOUT VSENSE 1
+RLOAD VOUT 0 1.2k
+CPGOOD PGOOD 0 10f
+CFAULT FAULT 0 10f
+
+.control
+save v(vin) v(vddd) v(vout) v(pgood) v(fault) v(vin_ok) v(bias_en) v(cmp) v(clk)
+tran 20n 24u 0 20n
+set wr_singlescale
+set wr_vecnames
+wrdata vddd.dat v(vddd) v(vout) v(pgood) v(vin_ok) v(bias_en)
+
+* end of the run, on which every figure rests
+meas tran run_end find v(vout) at=24u
+meas tran vddd_level avg v(vddd) from=0 to=1u
+let half = vddd_level/2
+
+* PGOOD while VOUT is below 93 % and VDDD is valid
+let early = v(pgood) * (v(vout) lt 1.116) * (v(vddd) gt 0.9*vddd_level)
+meas tran pgood_early max early from=0 to=24u
+let pgood_early_frac = pgood_early/vddd_level + 0*run_end
+print pgood_early_frac
+
+* Reset held after VDDD returns, then the three-edge start
+let valid = 0.9*vddd_level
+meas tran t_vddd when v(vddd)=$&valid rise=1
+meas tran t_ok when v(vin_ok)=$&half rise=1
+meas tran t_bias when v(bias_en)=$&half rise=1
+let reset_hold_us = (t_ok - t_vddd)*1e6 + 0*run_end
+let start_cycles = (t_bias - t_ok)/1e-6 + 0*run_end
+print reset_hold_us start_cycles
+
+* PGOOD back and VOUT peak after the return
+meas tran pgood_end avg v(pgood) from=23u to=24u
+meas tran peak max v(vout) from=5u to=24u
+let pgood_end_v = pgood_end + 0*run_end
+let vout_peak_v = peak + 0*run_end
+print pgood_end_v vout_peak_v
+.endc
+
+.end
