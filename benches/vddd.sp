@@ -14,9 +14,9 @@
 * bench's solver options (doc/failures/logic-timestep.md).
 .options itl4=50 trtol=1 abstol=1e-10 vntol=1e-5
 
-* VIN present, VDDD lost for 3 us with 1 us edges
+* VIN present, VDDD lost for 0.5 us with 0.5 us edges
 VIN VIN 0 {vdd}
-VDDD VDDD 0 pwl(0 {vddd} 1u {vddd} 2u 0 5u 0 6u {vddd})
+VDDD VDDD 0 pwl(0 {vddd} 0.2u {vddd} 0.7u 0 1.2u 0 1.7u {vddd})
 
 * Clock, EN and RSTN driven from VDDD
 VSHAPE SHAPE 0 pulse(0 1 0.5u 5n 5n 495n 1u)
@@ -36,19 +36,19 @@ CFAULT FAULT 0 10f
 
 .control
 save v(vin) v(vddd) v(vout) v(pgood) v(fault) v(vin_ok) v(bias_en) v(cmp) v(clk)
-tran 20n 24u 0 20n
+tran 20n 23u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata vddd.dat v(vddd) v(vout) v(pgood) v(vin_ok) v(bias_en)
 
 * end of the run, on which every figure rests
-meas tran run_end find v(vout) at=24u
-meas tran vddd_level avg v(vddd) from=0 to=1u
+meas tran run_end find v(vout) at=22.9u
+meas tran vddd_level avg v(vddd) from=0 to=0.2u
 let half = vddd_level/2
 
 * PGOOD while VOUT is below 93 % and VDDD is valid
 let early = v(pgood) * (v(vout) lt 1.116) * (v(vddd) gt 0.9*vddd_level)
-meas tran pgood_early max early from=0 to=24u
+meas tran pgood_early max early from=0 to=22.9u
 let pgood_early_frac = pgood_early/vddd_level + 0*run_end
 print pgood_early_frac
 
@@ -62,8 +62,8 @@ let start_cycles = (t_bias - t_ok)/1e-6 + 0*run_end
 print reset_hold_us start_cycles
 
 * PGOOD back and VOUT peak after the return
-meas tran pgood_end avg v(pgood) from=23u to=24u
-meas tran peak max v(vout) from=5u to=24u
+meas tran pgood_end avg v(pgood) from=22.4u to=22.9u
+meas tran peak max v(vout) from=1.7u to=22.9u
 let pgood_end_v = pgood_end + 0*run_end
 let vout_peak_v = peak + 0*run_end
 print pgood_end_v vout_peak_v
