@@ -51,8 +51,8 @@ module ldo_seq (
     end
 
     // Step through OFF, START and GOOD
-    // GOOD is held when CMP is lost later. PGOOD then follows CMP and the
-    // low cycles count towards FAULT.
+    // A synchronised CMP loss clears good, so GOOD is entered again only
+    // after two confirmed samples, as at the first confirmation.
     always_ff @(posedge CLK or negedge reset_n) begin
         if (!reset_n) begin
             active  <= 1'b0;
@@ -61,7 +61,7 @@ module ldo_seq (
         end else begin
             active  <= enable_sync;
             confirm <= active & compare_sync;
-            good    <= active & (good | (confirm & compare_sync));
+            good    <= active & confirm & compare_sync;
         end
     end
 
@@ -80,8 +80,14 @@ module ldo_seq (
 
     // Drive outputs
     // PGOOD takes the raw CMP so that it falls even with CLK stopped.
+    // Both synchroniser stages hold it low from the first edge that samples a
+    // loss until good has cleared, so a loss shorter than the synchroniser
+    // cannot raise PGOOD again before the confirmation. compare_meta can be
+    // unsettled only just after an edge at which CMP moved, and then CMP or
+    // compare_sync already holds PGOOD low, except at the end of a loss that
+    // no earlier edge sampled, where it can only lengthen that low pulse.
     assign BIAS_EN = active;
     assign PD      = ~active;
-    assign PGOOD   = active & good & CMP;
+    assign PGOOD   = active & good & compare_sync & compare_meta & CMP;
 
 endmodule

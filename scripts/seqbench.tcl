@@ -108,6 +108,46 @@ proc seqbench::run_bench {name top directory sources} {
     return $result
 }
 
+# Kit cell models for Icarus
+# Returns the model files that a netlist of kit cells compiles with.
+proc seqbench::cell_models {directory} {
+    if {[info exists ::env(PDK_ROOT)]} {
+        set pdk_root $::env(PDK_ROOT)
+    } else {
+        set pdk_root /opt/pdk
+    }
+    set models $pdk_root/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+    foreach path [list $models/sg13g2_stdcell.v $models/sg13g2_udp.v] {
+        if {![file readable $path]} {
+            error "cannot read $path"
+        }
+    }
+    set cells [file join $directory sg13g2_stdcell_icarus.v]
+    icarus_cells $models/sg13g2_stdcell.v $cells
+    return [list $cells $models/sg13g2_udp.v]
+}
+
+# Run the model bench and the reset test on one view
+# The view is the RTL or a netlist with its cell models. Returns the sums of
+# the two benches' counts.
+proc seqbench::run_view {view directory model sources} {
+    foreach path [list benches/seq/seqbench.sv benches/seq/reset.sv $model {*}$sources] {
+        if {![file readable $path]} {
+            error "cannot read $path"
+        }
+    }
+    set sums [dict create checks 0 failures 0 unknown_outputs 0]
+    foreach {bench top files} [list \
+        model seqbench [list benches/seq/seqbench.sv $model {*}$sources] \
+        reset reset_test [list benches/seq/reset.sv {*}$sources]] {
+        set result [run_bench ${bench}_$view $top $directory $files]
+        foreach key {checks failures unknown_outputs} {
+            dict incr sums $key [dict get $result $key]
+        }
+    }
+    return $sums
+}
+
 # Run every bench and print the figures
 # A bench that does not finish cleanly raises an error before any figure is printed.
 proc seqbench::main {arguments} {
@@ -129,20 +169,13 @@ proc seqbench::main {arguments} {
     } else {
         set directory build/seqbench
     }
-    if {[info exists ::env(PDK_ROOT)]} {
-        set pdk_root $::env(PDK_ROOT)
-    } else {
-        set pdk_root /opt/pdk
-    }
-    set models $pdk_root/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
     file mkdir $directory
 
     # Check the inputs
     set rtl [dict get $options -rtl]
     set netlist [dict get $options -netlist]
     set model [dict get $options -model]
-    foreach path [list benches/seq/seqbench.sv benches/seq/reset.sv $rtl $model $netlist \
-                      $models/sg13g2_stdcell.v $models/sg13g2_udp.v] {
+    foreach path [list $rtl $model $netlist] {
         if {![file readable $path]} {
             error "cannot read $path"
         }
@@ -153,24 +186,21 @@ proc seqbench::main {arguments} {
             && [file mtime $netlist] < [file mtime $rtl]} {
         error "$netlist is older than $rtl, run make seq"
     }
-    set cells [file join $directory sg13g2_stdcell_icarus.v]
-    icarus_cells $models/sg13g2_stdcell.v $cells
+    set cells [cell_models $directory]
 
-    # Run the benches
-    set failures 0
-    set unknown_outputs 0
-    foreach {name top sources} [list \
-        model seqbench [list benches/seq/seqbench.sv $model $rtl] \
-        reset_rtl reset_test [list benches/seq/reset.sv $rtl] \
-        reset_netlist reset_test [list benches/seq/reset.sv $netlist $cells $models/sg13g2_udp.v]] {
-        set result [run_bench $name $top $directory $sources]
-        incr failures [dict get $result failures]
-        incr unknown_outputs [dict get $result unknown_outputs]
+    # Run the benches on both views
+    set totals [dict create checks 0 failures 0 unknown_outputs 0]
+    foreach {view sources} [list rtl [list $rtl] netlist [list $netlist {*}$cells]] {
+        set sums [run_view $view $directory $model $sources]
+        foreach key {checks failures unknown_outputs} {
+            dict incr totals $key [dict get $sums $key]
+        }
     }
 
     # Report the figures
-    puts "failures = $failures"
-    puts "unknown_outputs = $unknown_outputs"
+    foreach key {checks failures unknown_outputs} {
+        puts "$key = [dict get $totals $key]"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -266,8 +266,11 @@ foreach {name arguments reason} {
 # Each copy carries one slip that the bench must report.
 foreach {name from to} {
     bench_catches_early_fault {6'd63} {6'd62}
-    bench_catches_clocked_pgood {good & CMP} {good}
+    bench_catches_clocked_pgood {compare_meta & CMP} {compare_meta}
     bench_catches_short_enable_sync {active  <= enable_sync} {active  <= enable_meta}
+    bench_catches_single_sample {active & confirm & compare_sync} {active & compare_sync}
+    bench_catches_held_good {active & confirm & compare_sync} {active & (good | confirm)}
+    bench_catches_ungated_pgood {good & compare_sync & compare_meta & CMP} {good & CMP}
 } {
     set rtl [read_file rtl/ldo_seq.sv]
     set broken [string map [list $from $to] $rtl]

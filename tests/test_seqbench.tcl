@@ -28,20 +28,23 @@ proc run_script {directory args} {
 # Take the figures and the per-bench counts from the script's output
 proc figures {output} {
     set found {}
-    foreach key {failures unknown_outputs} {
+    foreach key {checks failures unknown_outputs} {
         if {[regexp -line "^$key = (\\d+)\$" $output -> value]} {
             dict set found $key $value
         }
     }
+    set checks 0
     set failed 0
     set unknown 0
     set benches 0
-    foreach {whole count outputs} [regexp -all -inline -line \
-            {^seqbench: \S+: \d+ checks, (\d+) failed, (\d+) unknown outputs$} $output] {
+    foreach {whole made count outputs} [regexp -all -inline -line \
+            {^seqbench: \S+: (\d+) checks, (\d+) failed, (\d+) unknown outputs$} $output] {
+        incr checks $made
         incr failed $count
         incr unknown $outputs
         incr benches
     }
+    dict set found bench_checks $checks
     dict set found bench_failures $failed
     dict set found bench_unknown_outputs $unknown
     dict set found benches $benches
@@ -97,8 +100,11 @@ lassign [run_script $scratch/rtl] status output
 set found [figures $output]
 if {$status} {
     fail benches_pass_on_rtl "exit status $status: [lindex [split [string trim $output] \n] end]"
-} elseif {[dict get $found benches] != 3} {
-    fail benches_pass_on_rtl "[dict get $found benches] bench summaries, want 3"
+} elseif {[dict get $found benches] != 4} {
+    fail benches_pass_on_rtl "[dict get $found benches] bench summaries, want 4"
+} elseif {![dict exists $found checks] || [dict get $found checks] != [dict get $found bench_checks]
+          || [dict get $found checks] == 0} {
+    fail benches_pass_on_rtl "checks figure is not the sum of the benches' checks"
 } elseif {![dict exists $found failures] || [dict get $found failures] != 0} {
     fail benches_pass_on_rtl "no 'failures = 0' line"
 } elseif {![dict exists $found unknown_outputs] || [dict get $found unknown_outputs] != 0} {
@@ -147,7 +153,7 @@ if {!$status} {
     fail script_stops_on_compile_error "exit status 0"
 } elseif {[regexp -line {^(failures|unknown_outputs) = } $output]} {
     fail script_stops_on_compile_error "printed a figure"
-} elseif {![regexp -line {^seqbench: error: model does not compile} $output]} {
+} elseif {![regexp -line {^seqbench: error: model_rtl does not compile} $output]} {
     fail script_stops_on_compile_error "stopped for another reason: [lindex [split [string trim $output] \n] end]"
 } else {
     pass script_stops_on_compile_error

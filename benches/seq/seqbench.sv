@@ -9,6 +9,9 @@ module seqbench;
     localparam int ConfirmEdges = 4;
     localparam int FaultCycles = 64;
     localparam int SyncEdges = 2;
+    localparam int ShortLoss = 1;
+    localparam int LongerLoss = 3;
+    localparam int Pulses = 3;
     localparam int WakeEdges = 40;
     localparam real Nominal = 1.2;
     localparam real WakeLimit = 30e3;
@@ -148,6 +151,44 @@ module seqbench;
         expect_outputs($sformatf("%s_at_%s_%0d", name, unit, edges), later);
     endtask
 
+    // Check every edge up to a change
+    task automatic expect_each_edge(string name, string unit, int edges, logic [3:0] earlier,
+                                    logic [3:0] later);
+        for (int edge_number = 1; edge_number < edges; edge_number++) begin
+            tick(1);
+            expect_outputs($sformatf("%s_not_at_%s_%0d", name, unit, edge_number), earlier);
+        end
+        tick(1);
+        expect_outputs($sformatf("%s_at_%s_%0d", name, unit, edges), later);
+    endtask
+
+    // Lose CMP in GOOD for some samples
+    // PGOOD must fall before any edge and come back only at the fourth edge
+    // after CMP, once two samples have confirmed it again. CMP is forced and
+    // released high, as the model's own CMP is high in regulation.
+    task automatic lose_cmp(int samples);
+        force dut.CMP = 1'b0;
+        settle();
+        expect_outputs($sformatf("loss_%0d_pgood_falls_before_edge", samples), Enabled);
+        tick(samples);
+        force dut.CMP = 1'b1;
+        settle();
+        expect_outputs($sformatf("loss_%0d_pgood_low_as_cmp_returns", samples), Enabled);
+        expect_each_edge($sformatf("loss_%0d_pgood_back", samples), "edge", ConfirmEdges,
+                         Enabled, Good);
+        release dut.CMP;
+    endtask
+
+    // Count the edges from the model's CMP rise to PGOOD
+    task automatic expect_confirmation(string name);
+        if (cmp_rise_on_edge)
+            expect_true(name, 1'b0, "undecided, CMP rose in the time step of a clock edge");
+        else
+            expect_true(name, cmp_rise_edges >= 0 && pgood_rise_edges - cmp_rise_edges == ConfirmEdges,
+                        $sformatf("PGOOD rose %0d edges after CMP, want %0d",
+                                  pgood_rise_edges - cmp_rise_edges, ConfirmEdges));
+    endtask
+
     // Run the clock until PGOOD rises
     task automatic wake(int limit);
         int given;
@@ -224,14 +265,7 @@ module seqbench;
         expect_true("wake_pgood_within_30us",
                     pgood_rise_edges >= 0 && pgood_rise_time - enable_time <= WakeLimit,
                     $sformatf("PGOOD rose %.3f us after EN", (pgood_rise_time - enable_time) / 1e3));
-        if (cmp_rise_on_edge)
-            expect_true("wake_pgood_confirmed_after_cmp", 1'b0,
-                        "undecided, CMP rose in the time step of a clock edge");
-        else
-            expect_true("wake_pgood_confirmed_after_cmp",
-                        cmp_rise_edges >= 0 && pgood_rise_edges - cmp_rise_edges == ConfirmEdges,
-                        $sformatf("PGOOD rose %0d edges after CMP, want %0d",
-                                  pgood_rise_edges - cmp_rise_edges, ConfirmEdges));
+        expect_confirmation("wake_pgood_confirmed_after_cmp");
         while ($realtime - enable_time < WakeLimit) tick(1);
         expect_true("wake_vout_within_2_percent", magnitude(VOUT - Nominal) <= 0.02 * Nominal,
                     $sformatf("VOUT = %.4f V", VOUT));
@@ -277,6 +311,10 @@ module seqbench;
             tick(10);
         join
         expect_outputs("load_back_to_1ma_good", Good);
+
+        // Lose CMP for one sample, then for three, with the clock running
+        lose_cmp(ShortLoss);
+        lose_cmp(LongerLoss);
 
         // Lose CMP for 63 cycles in GOOD
         // CMP is forced here and below, because an exact cycle count needs its
@@ -357,7 +395,26 @@ module seqbench;
         force dut.VIN_OK = 1'b1;
         expect_edge("vin_ok_to_bias_en", "edge", EnableEdges, Off, Enabled);
         release dut.VIN_OK;
+
+        // Pulse CMP for one sample at a time in START
+        // Each pulse spans one edge and PGOOD is checked after that edge while
+        // CMP is still high. No pulse may count as a confirmation, so PGOOD
+        // must still rise four edges after the model's own CMP, which is low
+        // while the soft start has only begun.
+        for (int pulse = 1; pulse <= Pulses; pulse++) begin
+            force dut.CMP = 1'b1;
+            tick(1);
+            expect_outputs($sformatf("pulse_%0d_in_start_gives_no_pgood", pulse), Enabled);
+            force dut.CMP = 1'b0;
+            tick(1);
+        end
+        expect_true("pulses_ended_before_cmp_rose", dut.cmp_decision === 1'b0,
+                    "the model's comparator decided high during the pulses");
+        release dut.CMP;
+        cmp_rise_edges = -1;
+        pgood_rise_edges = -1;
         wake(WakeEdges);
+        expect_confirmation("pulses_pgood_confirmed_after_cmp");
         tick(5);
         expect_outputs("vin_ok_restart_good", Good);
 

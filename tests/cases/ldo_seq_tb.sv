@@ -9,6 +9,9 @@ module ldo_seq_tb;
     localparam int GoodEdges = 4;
     localparam int FaultEdges = 64;
     localparam int CompareSyncEdges = 2;
+    localparam int ShortLoss = 1;
+    localparam int LongerLoss = 3;
+    localparam int Pulses = 3;
 
     logic CLK = 1'b0;
     logic EN;
@@ -72,6 +75,34 @@ module ldo_seq_tb;
         end
     endtask
 
+    // Check every edge up to a change
+    task automatic expect_each_edge(string name, int edges, logic bias_en, logic pd,
+                                    logic pgood, logic fault, logic before_bias_en,
+                                    logic before_pd, logic before_pgood, logic before_fault);
+        for (int edge_number = 1; edge_number < edges; edge_number++) begin
+            tick(1);
+            expect_outputs($sformatf("%s_not_at_edge_%0d", name, edge_number),
+                           before_bias_en, before_pd, before_pgood, before_fault);
+        end
+        tick(1);
+        expect_outputs($sformatf("%s_at_edge_%0d", name, edges), bias_en, pd, pgood, fault);
+    endtask
+
+    // Lose CMP in GOOD for some samples
+    // PGOOD must fall before the edge and come back only at the fourth edge
+    // after CMP, once two samples have confirmed it again.
+    task automatic lose_cmp(int samples);
+        CMP = 1'b0;
+        settle();
+        expect_outputs($sformatf("loss_%0d_pgood_falls_at_once", samples), 1, 0, 0, 0);
+        tick(samples);
+        CMP = 1'b1;
+        settle();
+        expect_outputs($sformatf("loss_%0d_pgood_low_as_cmp_returns", samples), 1, 0, 0, 0);
+        expect_each_edge($sformatf("loss_%0d_pgood_back", samples), GoodEdges,
+                         1, 0, 1, 0, 1, 0, 0, 0);
+    endtask
+
     // Check both sides of an edge
     task automatic expect_edge(string name, int edges, logic bias_en, logic pd,
                                logic pgood, logic fault, logic before_bias_en,
@@ -116,6 +147,10 @@ module ldo_seq_tb;
         settle();
         expect_outputs("pgood_follows_cmp_back", 1, 0, 1, 0);
 
+        // Lose CMP for one sample, then for three
+        lose_cmp(ShortLoss);
+        lose_cmp(LongerLoss);
+
         // Lose CMP for 63 cycles in GOOD
         CMP = 1'b0;
         tick(FaultEdges - 1);
@@ -136,6 +171,30 @@ module ldo_seq_tb;
         expect_outputs("en_low_forces_off_without_clock", 0, 1, 0, 0);
         tick(3);
         expect_outputs("off_holds_with_cmp_high", 0, 1, 0, 0);
+
+        // Pulse CMP for one sample at a time in START
+        // Each pulse spans one edge, and PGOOD is checked after that edge
+        // while CMP is still high.
+        CMP = 1'b0;
+        EN = 1'b1;
+        tick(EnableEdges);
+        expect_outputs("pulse_start_entered", 1, 0, 0, 0);
+        for (int pulse = 1; pulse <= Pulses; pulse++) begin
+            CMP = 1'b1;
+            tick(1);
+            expect_outputs($sformatf("pulse_%0d_gives_no_pgood", pulse), 1, 0, 0, 0);
+            CMP = 1'b0;
+            tick(1);
+        end
+        tick(CompareSyncEdges);
+        CMP = 1'b1;
+        expect_each_edge("good_after_pulses", GoodEdges, 1, 0, 1, 0, 1, 0, 0, 0);
+
+        // Leave GOOD through EN
+        EN = 1'b0;
+        settle();
+        expect_outputs("pulse_case_off", 0, 1, 0, 0);
+        tick(3);
 
         // Hold CMP low through START
         CMP = 1'b0;
