@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow reports.tcl]
+source [file join $root scripts seqbench.tcl]
 
 set work [file join $root build flow]
 set results [file join $work results ihp-sg13g2 ldo_seq base]
@@ -105,6 +106,17 @@ proc main {} {
     set drc [flow::drc_count [file join $::reports 5_route_drc.rpt] [file join $::logs 5_2_route.log]]
     set antenna [flow::antenna_count $antenna_report]
 
+    # Simulate the routed netlist
+    # The flow synthesises the RTL again, so the sequencer bench and the reset
+    # test run on its own 6_final.v with the kit's cell models.
+    say "sequencer benches on the routed netlist"
+    cd $::root
+    set benches [file join $::work seqbench]
+    file mkdir $benches
+    set routed [file join $::results 6_final.v]
+    set sums [seqbench::run_view routed $benches model/ldo_top.sv \
+                  [list $routed {*}[seqbench::cell_models $benches]]]
+
     # Print the figures
     dict for {name value} $figures {
         puts [format "%s = %.4f" $name $value]
@@ -113,6 +125,9 @@ proc main {} {
     puts "antenna_nets = [dict get $antenna nets]"
     puts "antenna_pins = [dict get $antenna pins]"
     puts "violations = [flow::violations $drc $antenna]"
+    foreach key {checks failures unknown_outputs} {
+        puts "routed_$key = [dict get $sums $key]"
+    }
 }
 
 if {[catch main message]} {

@@ -1,6 +1,9 @@
 # Flow report readers
 
-namespace eval flow {}
+namespace eval flow {
+    # The 5 % derate of the specification, early and late
+    variable derate {early 0.95 late 1.05}
+}
 
 proc flow::read_report {path} {
     if {![file isfile $path]} {
@@ -28,10 +31,56 @@ proc flow::single_number {text pattern what path} {
     return $value
 }
 
+# Refuse warnings and unconstrained endpoints
+# A worst slack is still printed when endpoints are unconstrained or
+# unclocked, so any such line voids the report.
+proc flow::clean_report {text path} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {warning|\[error|unconstrained|unclocked} $line]} {
+            error "$path: [string trim $line]"
+        }
+    }
+}
+
+# Derate stated in a report
+# Exactly one early and one late derate, for every cell and net, at the
+# specification's values.
+proc flow::check_derate {text path} {
+    variable derate
+    set stated [regexp -all -inline -line {^derate in force: (.*)$} $text]
+    if {![llength $stated]} {
+        error "$path: no derate stated"
+    }
+    set found [dict create]
+    foreach {whole line} $stated {
+        if {![regexp {^set_timing_derate -(early|late) ([0-9]+(\.[0-9]+)?)$} $line -> side value]} {
+            if {$line eq "none"} {
+                error "$path: no derate in force"
+            }
+            error "$path: derate '$line' is not one of the specification's"
+        }
+        if {[dict exists $found $side]} {
+            error "$path: $side derate stated twice"
+        }
+        dict set found $side $value
+    }
+    dict for {side want} $derate {
+        if {![dict exists $found $side]} {
+            error "$path: no $side derate"
+        }
+        if {abs([dict get $found $side] - $want) > 1e-6} {
+            error "$path: $side derate [dict get $found $side], want $want"
+        }
+    }
+}
+
 # Setup and hold worst slack of one corner
-# The slacks count only with every driver annotated from the SPEF.
+# The slacks count only with every driver annotated from the SPEF, the
+# specification's derate in force and no warning in the report.
 proc flow::corner_slack {path} {
     set text [read_report $path]
+    clean_report $text $path
+    check_derate $text $path
     set unannotated [single_number $text {^Found (\S+) unannotated drivers\.$} "annotation count" $path]
     set partial [single_number $text {^Found (\S+) partially unannotated drivers\.$} "partial annotation count" $path]
     if {$unannotated != 0 || $partial != 0} {

@@ -9,6 +9,18 @@ proc case {name} {
     return [file join $::cases $name]
 }
 
+# Expect an error that names its reason
+proc refuses_for {name reason script} {
+    if {![catch {uplevel 1 $script} message]} {
+        fail $name "accepted input that must fail (returned $message)"
+    } elseif {![regexp -- $reason $message]} {
+        fail $name "refused for another reason: $message"
+    } else {
+        pass $name
+        puts "    refused as expected: $message"
+    }
+}
+
 # Corner slack
 puts "reading corner timing reports"
 set slack [flow::corner_slack [case flow_timing_slow.rpt]]
@@ -23,6 +35,20 @@ refuses corner_no_hold {flow::corner_slack [case flow_timing_no_hold.rpt]}
 refuses corner_no_annotation {flow::corner_slack [case flow_timing_no_annotation.rpt]}
 refuses corner_unannotated {flow::corner_slack [case flow_timing_unannotated.rpt]}
 refuses corner_twice {flow::corner_slack [case flow_timing_twice.rpt]}
+
+# Warnings and the derate
+puts "refusing warnings and a derate other than 5 %"
+refuses_for corner_unconstrained {output ports missing} {flow::corner_slack [case flow_timing_unconstrained.rpt]}
+refuses_for corner_unclocked {unclocked register} {flow::corner_slack [case flow_timing_unclocked.rpt]}
+refuses_for corner_read_warning {WARNING STA-0138} {flow::corner_slack [case flow_timing_read_warning.rpt]}
+refuses_for corner_no_derate {no derate in force} {flow::corner_slack [case flow_timing_no_derate.rpt]}
+refuses_for corner_derate_unstated {no derate stated} {flow::corner_slack [case flow_timing_derate_unstated.rpt]}
+refuses_for corner_other_derate {early derate 0.9700, want 0.95} {flow::corner_slack [case flow_timing_other_derate.rpt]}
+refuses_for corner_late_derate_doubled {late derate 1.1000, want 1.05} {flow::corner_slack [case flow_timing_late_doubled.rpt]}
+refuses_for corner_derate_swapped {early derate 1.0500, want 0.95} {flow::corner_slack [case flow_timing_derate_swapped.rpt]}
+refuses_for corner_early_derate_only {no late derate} {flow::corner_slack [case flow_timing_early_only.rpt]}
+refuses_for corner_derate_cells_only {derate 'set_timing_derate -cell_delay} {flow::corner_slack [case flow_timing_derate_cells_only.rpt]}
+refuses_for figures_unconstrained_corner {unconstrained endpoints|output ports missing} {flow::slack_figures [dict create slow [case flow_timing_slow.rpt] fast [case flow_timing_unconstrained.rpt]]}
 
 # Worst of a list
 puts "picking the worst slack"
