@@ -51,17 +51,21 @@ The sequencer steps through three states.
 | State | Entered when | BIAS_EN | PD | PGOOD |
 |---|---|---|---|---|
 | OFF | EN low, RSTN low or VIN_OK low, at once and without a clock | 0 | 1 | 0 |
-| START | EN and VIN_OK high, at the third CLK edge (two synchroniser stages, then the state register) | 1 | 0 | 0 |
-| GOOD | CMP high through its two-stage synchroniser and two more edges | 1 | 0 | CMP |
+| START | EN and VIN_OK high, at the third CLK edge (two synchroniser stages, then the state register), or from GOOD when a CLK edge samples CMP low | 1 | 0 | 0 |
+| GOOD | CMP confirmed by two consecutive samples after its two-stage synchroniser, four edges after CMP rises | 1 | 0 | CMP |
 
 In OFF the pass gate is pulled to VIN, VOUT is discharged and the soft-start node is reset. When
 START is entered the bias comes up within 1 us and the soft start ramps the reference node from
 VREF with a time constant of about 3 us. A hold keeps the divider's tap at that node until just
 before the amplifier's input pair conducts, so VOUT rises from 0 V without overshoot. The
 comparator watches the divider's power-good string and rises at 93 % of 1.2 V and falls at 87 %.
-In GOOD, PGOOD is the state register ANDed with the comparator, so it falls without a clock
-edge. FAULT is set when CMP has been low for 64 consecutive cycles in START or GOOD, and it is
-cleared only in OFF.
+In GOOD, PGOOD is the state register ANDed with the comparator and its synchroniser, so it falls
+with CMP at once, without a clock edge. Once a CLK edge has sampled CMP low, the confirmation is
+cleared and PGOOD stays low until CMP has been confirmed again, four edges after CMP returns, as
+at wake-up. A CMP loss that no CLK edge samples (shorter than a clock period, or with CLK
+stopped) gives a PGOOD low pulse of the same length. A CMP pulse that only one edge samples
+never counts as a confirmation. FAULT is set when CMP has been low for 64 consecutive cycles in
+START or GOOD, and it is cleared only in OFF.
 
 The lockout compares a divider of VIN with VREF. VIN_OK rises near 2.57 V and falls near 2.40 V
 of VIN, and while it is low the macro is in OFF whatever EN says, so you can raise EN before VIN.
@@ -201,19 +205,39 @@ ramps give (10 to 40 uA and 10 to 200 uA).
 
 ## Sequencer
 
-The sequencer's self-checking bench runs the model with the RTL in Icarus and checks each
+The sequencer's self-checking bench runs the model with the sequencer in Icarus and checks each
 transition of the sequence table at its exact clock edge: BIAS_EN at the third edge, PGOOD four
 edges after CMP, FAULT at the 64th cycle without CMP and not the 63rd, in START and in GOOD, held
 until OFF, PGOOD falling with CLK stopped, EN, RSTN and VIN_OK acting without a clock, and a
-brown-out through the model's VIN. The reset test starts every register unknown and resets it
-through each of EN, RSTN and VIN_OK, with CLK stopped and running, on the RTL and on the
-synthesised netlist of kit cells. In the run above the bench made 46 checks and the reset test 63
-on each view: 0 failures, 0 unknown outputs (rows logic_bench and logic_reset).
+brown-out through the model's VIN. With the clock running it drops CMP in GOOD for one sample
+and for three, checks PGOOD low before the next edge and after CMP returns, and checks that
+PGOOD comes back at the fourth edge and at none before. It pulses CMP for one sample at a time in
+START and checks that no pulse raises PGOOD or shortens the confirmation that follows. The reset
+test starts every register unknown and resets it through each of EN, RSTN and VIN_OK, with CLK
+stopped and running.
+
+Both benches run on three views of the sequencer. The bench `seqbench` runs them on the RTL and
+on the synthesised netlist of kit cells that the transistor-level benches use, and the bench
+`flow` runs them on the routed netlist that the OpenROAD flow synthesises and routes itself.
+The figures below come from `signoff sim signoff/notaf_ldo.toml seqbench` and `signoff sim
+signoff/notaf_ldo.toml flow` at tt on 2026-12-26, on the files of commit e75c43a, not from the
+CI run above.
+
+| View | Run | Checks, bench and reset test | Failures | Unknown outputs |
+|---|---|---|---|---|
+| RTL | seqbench | 63 and 63 | 0 | 0 |
+| Synthesised netlist, 37 kit cells | seqbench | 63 and 63 | 0 | 0 |
+| Routed netlist, 54 kit cells | flow | 63 and 63 | 0 | 0 |
+
+The rows logic_bench and logic_reset hold the failures and unknown outputs of the first two
+views at 0, and logic_checks holds their 252 checks. The rows routed_bench, routed_reset and
+routed_checks do the same for the routed netlist (126 checks).
 
 The kit's stock OpenROAD flow places and routes the sequencer (`flow.md`). Timed one corner at a
-time with the routed parasitics and a 5 % derate, its worst slack is 8.70 ns (setup) and 0.373 ns
-(hold) at slow_1p08V_125C, and 9.34 ns and 0.128 ns at fast_1p32V_m40C. The router and the
-antenna check report 0 violations. The block has 55 cells (1098 um2) in a 100 by 100 um core.
+time with the routed parasitics and a 5 % derate, its worst slack is 8.45 ns (setup) and 0.339 ns
+(hold) at slow_1p08V_125C, and 9.24 ns and 0.114 ns at fast_1p32V_m40C (the flow run named above,
+routed layout). The router and the antenna check report 0 violations. The block has 54 cells
+(1092 um2) in a 100 by 100 um core.
 The flow's `make lvs` fails as installed, so the routed block has no LVS; its KLayout DRC is not
 run either.
 

@@ -2,23 +2,25 @@
 
 The wake-up sequencer ldo_seq is placed and routed on IHP SG13G2 with the kit's sg13g2_stdcell
 cells by the stock OpenROAD flow scripts installed in `$FLOW_HOME`. One script runs the flow
-from the RTL to the merged GDS, times the routed block at the slow and the fast corner and
-counts its routing and antenna violations:
+from the RTL to the merged GDS, times the routed block at the slow and the fast corner, counts
+its routing and antenna violations and simulates the routed netlist:
 
 ```
 tclsh flow/ldo_seq.tcl
 ```
 
 The sign-off tool runs the same script as the command bench `flow`, once and without analog
-corners. Its rows are flow_slack (at least 0 ns) and flow_violations (at most 0). While you work
-on the flow alone, run it through the tool with `signoff sim signoff/notaf_ldo.toml flow`.
+corners. Its rows are flow_slack (at least 0 ns), flow_violations (at most 0), routed_bench and
+routed_reset (at most 0) and routed_checks (at least 126). While you work on the flow alone, run
+it through the tool with `signoff sim signoff/notaf_ldo.toml flow`.
 
 The script empties `build/flow/` and writes every output there. Nothing is written into
 `$FLOW_HOME`. It needs make, OpenROAD and KLayout in the path, the flow in
 `$FLOW_HOME` (default `/opt/orfs/flow`) with its own Yosys, which must have `read_slang`, and
-the kit in `$PDK_ROOT` (default `/opt/pdk`). The
-transistor-level benches do not use this netlist: they simulate the netlist that
-`scripts/synth_seq.tcl` synthesises.
+the kit in `$PDK_ROOT` (default `/opt/pdk`), and Icarus for the simulation. The flow
+synthesises the RTL again, so its routed netlist differs from the one that
+`scripts/synth_seq.tcl` synthesises for the transistor-level benches. That is why the script
+simulates the routed netlist itself.
 
 ## What the script does
 
@@ -29,14 +31,23 @@ transistor-level benches do not use this netlist: they simulate the netlist that
    (`6_final.spef`) in one OpenROAD session for each corner. Each session reads that corner's
    Liberty alone and the same SDC as the flow, with the 5 % derate
    (`flow/corner_timing.tcl`, reports `build/flow/timing_slow.rpt` and `timing_fast.rpt`).
+   Everything the session prints from its first read on goes into the report, warnings
+   included, and the report states the derate in force as OpenSTA writes it back
+   (`derate in force: set_timing_derate -early 0.9500`).
 3. It runs OpenROAD's antenna check on the same database (`flow/antenna_check.tcl`, report
    `build/flow/antenna.rpt`).
-4. It reads the reports and prints the figures as `name = value` lines.
+4. It runs the sequencer bench around the model and the reset test on the routed netlist
+   (`6_final.v`) in Icarus, with the kit's cell models (`scripts/seqbench.tcl`, logs in
+   `build/flow/seqbench/`).
+5. It reads the reports and prints the figures as `name = value` lines.
 
 The readers in `flow/reports.tcl` fail on a missing report, a missing line and a value that is
 not a number, and the script then exits with an error. A timing report counts only if every
-driver is annotated from the SPEF. The detailed router writes an empty DRC report when it ends
-clean, so its count is believed only if the router's log ends with the same number.
+driver is annotated from the SPEF, no line of it is a warning or names an unconstrained or
+unclocked endpoint, and it states exactly an early derate of 0.95 and a late derate of 1.05.
+OpenSTA still prints a worst slack when endpoints are unconstrained, which is why the reader
+refuses the report instead. The detailed router writes an empty DRC report when it ends clean,
+so its count is believed only if the router's log ends with the same number.
 
 | Figure | Meaning |
 |---|---|
@@ -46,6 +57,9 @@ clean, so its count is believed only if the router's log ends with the same numb
 | `drc_violations` | markers in the detailed router's final DRC report |
 | `antenna_nets`, `antenna_pins` | the antenna check's net and pin violations |
 | `violations` | the sum of the three counts above (row flow_violations) |
+| `routed_checks` | checks made by the sequencer bench and the reset test on the routed netlist (row routed_checks) |
+| `routed_failures` | failed checks of those two benches (row routed_bench) |
+| `routed_unknown_outputs` | unknown outputs seen by those two benches (row routed_reset) |
 
 A net with antenna violations is counted once for itself and once for each violating pin.
 
@@ -88,28 +102,30 @@ The settings are in `flow/config.mk`, with the two routing scripts `flow/make_tr
 
 ## Results
 
-Run with `signoff sim signoff/notaf_ldo.toml flow` on 2026-12-26 at 01:25 UTC, in the work tree
-on commit 915a730 with the flow's files not yet committed. The run took 58 s of wall time and
-41 s of user plus 17 s of system CPU time. Four earlier runs since the last change to the SDC
-gave the same figures in 44 to 50 s.
+Run with `signoff sim signoff/notaf_ldo.toml flow` on 2026-12-26 at 09:21 UTC, on the files of
+commit e75c43a. The run took 112 s of wall time alone, 95 s of user and 24 s of system CPU time.
 
 | Figure | Value | Row |
 |---|---|---|
-| `setup_slow_ns` | 8.7032 | |
-| `hold_slow_ns` | 0.3726 | |
-| `setup_fast_ns` | 9.3410 | |
-| `hold_fast_ns` | 0.1281 | |
-| `slack_ns` | 0.1281 | flow_slack, met |
+| `setup_slow_ns` | 8.4549 | |
+| `hold_slow_ns` | 0.3390 | |
+| `setup_fast_ns` | 9.2402 | |
+| `hold_fast_ns` | 0.1143 | |
+| `slack_ns` | 0.1143 | flow_slack, met |
 | `drc_violations` | 0 | |
 | `antenna_nets`, `antenna_pins` | 0, 0 | |
 | `violations` | 0 | flow_violations, met |
+| `routed_checks` | 126 (63 in each bench) | routed_checks, met |
+| `routed_failures` | 0 | routed_bench, met |
+| `routed_unknown_outputs` | 0 | routed_reset, met |
 
-The routed block has 55 cells (1098 um2) in the 100 x 100 um core: 14 registers, 26 gates,
+The routed block has 54 cells (1092 um2) in the 100 x 100 um core: 14 registers, 25 gates,
 9 port and reset buffers, 3 clock buffers and 3 delay cells that hold repair placed after the
-clock tree. The routing takes 1135 um of wire and 276 vias on Metal2 and Metal3, and the
-detailed router was clean after its third iteration. The worst setup slack is the 10 ns bound
-from the BIAS_EN register to PGOOD at the slow corner. The worst hold slack is the feedback of
-the good and FAULT registers at the fast corner, 0.028 ns over the repair margin.
+clock tree. The routing takes 1112 um of wire and 283 vias, nearly all on Metal2 and Metal3, and
+the detailed router was clean after its first iteration. The worst setup slack is the 10 ns
+bound from the BIAS_EN register to PGOOD at the slow corner. The worst hold slack is the path
+from the confirm register to the good register at the fast corner, 0.014 ns over the repair
+margin.
 
 ![Routed ldo_seq](img/ldo_seq_routed.png)
 
@@ -127,5 +143,7 @@ flow. The core is filled with fill cells.
   the block has no density fill (`USE_FILL` is off). The chip's fill is left to cover them.
 - The parasitics come from one extraction corner of OpenRCX, and both Liberty corners are timed
   with them. No minimum or maximum RC corner is extracted.
+- The routed netlist is simulated with the kit's Verilog cell models, whose path delays are all
+  zero, so the benches check its function and the corner timing checks its delays.
 - The flow's equivalence checks (`LEC_CHECK`, `EQUIVALENCE_CHECK`) are off. The flow's IR drop
   analysis runs in the finish stage, and nothing judges it.
