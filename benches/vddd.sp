@@ -35,7 +35,7 @@ CPGOOD PGOOD 0 10f
 CFAULT FAULT 0 10f
 
 .control
-save v(vin) v(vddd) v(vout) v(pgood) v(fault) v(vin_ok) v(bias_en) v(cmp) v(clk)
+save v(vin) v(vddd) v(vout) v(pgood) v(fault) v(vin_ok) v(bias_en) v(cmp) v(clk) v(xdut.bias_en_h)
 tran 20n 23u 0 20n
 set wr_singlescale
 set wr_vecnames
@@ -53,13 +53,19 @@ let pgood_early_frac = pgood_early/vddd_level + 0*run_end
 print pgood_early_frac
 
 * Reset held after VDDD returns, then the three-edge start
+* While VDDD ramps the registers may show their old state before the reset takes hold, so
+* BIAS_EN's rise is taken after VIN_OK's, and the bias enable on VIN is watched from VDDD's return.
 let valid = 0.9*vddd_level
+let back = 0.1*vddd_level
+meas tran t_back when v(vddd)=$&back rise=1
 meas tran t_vddd when v(vddd)=$&valid rise=1
 meas tran t_ok when v(vin_ok)=$&half rise=1
-meas tran t_bias when v(bias_en)=$&half rise=1
+meas tran t_bias when v(bias_en)=$&half rise=1 from=$&t_ok
+meas tran bias_h_max max v(xdut.bias_en_h) from=$&t_back to=$&t_ok
 let reset_hold_us = (t_ok - t_vddd)*1e6 + 0*run_end
 let start_cycles = (t_bias - t_ok)/1e-6 + 0*run_end
-print reset_hold_us start_cycles
+let bias_early_v = bias_h_max + 0*run_end
+print reset_hold_us start_cycles bias_early_v
 
 * PGOOD back and VOUT peak after the return
 meas tran pgood_end avg v(pgood) from=22.4u to=22.9u
