@@ -54,18 +54,20 @@ print pgood_early_frac
 
 * Reset held after VDDD returns, then the three-edge start
 * While VDDD ramps the registers may show their old state before the reset takes hold, so
-* BIAS_EN's rise is taken after VIN_OK's, and the bias enable on VIN is watched from VDDD's return.
+* BIAS_EN's rise is taken after VIN_OK's. The bias enable on VIN must rise only once after the
+* force into power-down has cleared it, and then three edges after VIN_OK.
 let valid = 0.9*vddd_level
-let back = 0.1*vddd_level
-meas tran t_back when v(vddd)=$&back rise=1
+meas tran vin_level avg v(vin) from=0 to=0.2u
+let vin_half = vin_level/2
 meas tran t_vddd when v(vddd)=$&valid rise=1
 meas tran t_ok when v(vin_ok)=$&half rise=1
 meas tran t_bias when v(bias_en)=$&half rise=1 from=$&t_ok
-meas tran bias_h_max max v(xdut.bias_en_h) from=$&t_back to=$&t_ok
+meas tran t_off when v(xdut.bias_en_h)=$&vin_half fall=1
+meas tran t_on when v(xdut.bias_en_h)=$&vin_half rise=1 from=$&t_off
 let reset_hold_us = (t_ok - t_vddd)*1e6 + 0*run_end
 let start_cycles = (t_bias - t_ok)/1e-6 + 0*run_end
-let bias_early_v = bias_h_max + 0*run_end
-print reset_hold_us start_cycles bias_early_v
+let bias_start_cycles = (t_on - t_ok)/1e-6 + 0*run_end
+print reset_hold_us start_cycles bias_start_cycles
 
 * PGOOD back and VOUT peak after the return
 meas tran pgood_end avg v(pgood) from=22.4u to=22.9u

@@ -208,16 +208,16 @@ must_fail por_short_run_end $run pgood_end_v
 must_fail por_short_run_peak $run vout_peak_dip_v
 
 # Check the VDDD loss measurements
-# Both decks glitch PGOOD by 0.36 and 0.24 V with VOUT low, bump the bias enable by 0.25 and 0.15 V
-# after VDDD returns and peak VOUT at 1.26 and 1.23 V, in opposite orders. A full PGOOD pulse while
-# VDDD is absent does not count, and neither does BIAS_EN's old state before VIN_OK rises.
+# Both decks glitch PGOOD by 0.36 and 0.24 V with VOUT low and peak VOUT at 1.26 and 1.23 V, in
+# opposite orders. A full PGOOD pulse while VDDD is absent does not count, and neither does
+# BIAS_EN's old state before VIN_OK rises nor a bump of the bias enable under half of VIN.
 puts "running the .control lines of vddd.sp"
 foreach order {first_larger second_larger} {
     set run [run_case vddd_$order vddd tran]
     check vddd_${order}_pgood_early $run pgood_early_frac 0.3 1e-3
     check vddd_${order}_reset_hold $run reset_hold_us 1.6 0.01
     check vddd_${order}_start $run start_cycles 2.7 0.01
-    check vddd_${order}_bias_early $run bias_early_v 0.25 1e-3
+    check vddd_${order}_bias_start $run bias_start_cycles 2.8 0.01
     check vddd_${order}_pgood_end $run pgood_end_v 1.2 1e-3
     check vddd_${order}_peak $run vout_peak_v 1.26 1e-4
 }
@@ -225,7 +225,8 @@ set run [run_case vddd_no_vin_ok vddd tran]
 must_fail vddd_no_vin_ok_hold $run reset_hold_us
 must_fail vddd_no_vin_ok_start $run start_cycles
 must_fail vddd_no_restart [run_case vddd_no_restart vddd tran] start_cycles
-must_fail vddd_no_bias_en_h [run_case vddd_no_bias_en_h vddd tran] bias_early_v
+must_fail vddd_no_bias_en_h [run_case vddd_no_bias_en_h vddd tran] bias_start_cycles
+check vddd_stale_bias [run_case vddd_stale_bias vddd tran] bias_start_cycles -1.225 0.01
 must_fail vddd_no_vddd [run_case vddd_no_vddd vddd tran] pgood_early_frac
 set run [run_case vddd_short_run vddd tran]
 must_fail vddd_short_run_end $run pgood_end_v
