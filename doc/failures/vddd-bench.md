@@ -14,6 +14,12 @@ microsecond at tt, so the bench starts from an operating point in regulation.
   11.5 us). The bench keeps trtol 1, as the wake bench did.
 - At ss_cold BIAS_EN crossed half of VDDD at 1.45 us, while VDDD ramped back and before the reset
   had cleared the registers, so the first version of the start figure read -1.82 clock periods.
-  The level shifters were still forced into power-down by the VDDD detector then. BIAS_EN's rise
-  is now taken after VIN_OK's, and a row of its own holds the bias enable on VIN low from VDDD's
-  return until VIN_OK rises.
+  BIAS_EN's rise is now taken after VIN_OK's. To keep such a stale BIAS_EN from the bias latch,
+  the force into power-down is now released at the end of the VDDD wait, not when the detector
+  sees VDDD again.
+- A row that took the highest bias enable on VIN from VDDD's return to VIN_OK's rise read 2.7 V at
+  ss_cold. The waveform showed no new enable: at ss_cold the VDDD detector needs about 0.8 us to
+  see VDDD gone, longer than the bench's 0.5 us loss, so the bias stayed on from before the loss
+  until the detector tripped at 1.45 us, 0.25 us after VDDD had started to return. The row now
+  takes the first rise of the bias enable after the force has cleared it, in clock periods after
+  VIN_OK's rise (row vddd_bias_start, 2 to 3).
