@@ -9,7 +9,7 @@ BENCH ?= wake
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all setup build seq spiceinit layout sim test signoff flow flow-png compensation chp-sweep plots crossings clean
+.PHONY: all setup build seq logic spiceinit layout sim test signoff flow flow-png compensation chp-sweep plots crossings clean
 
 all: build
 
@@ -17,13 +17,21 @@ all: build
 setup:
 	bash scripts/setup.sh
 
-build: seq spiceinit layout
+build: seq logic spiceinit layout
 
 # Sequencer: synthesis and its transistor-level netlist
 seq: build/seq/ldo_seq.sp
 build/seq/ldo_seq.sp: rtl/ldo_seq.sv scripts/synth_seq.tcl scripts/seq_netlist.tcl
 	yosys -q -c scripts/synth_seq.tcl
 	tclsh scripts/seq_netlist.tcl
+
+# Sequencer as logic: the RTL compiled for Icarus, which ngspice runs through d_cosim
+# The RTL has no timescale of its own, and d_cosim counts time in its units.
+logic: build/seq/ldo_seq.vvp
+build/seq/ldo_seq.vvp: rtl/ldo_seq.sv
+	mkdir -p build/seq
+	echo "+timescale+1ns/1ps" > build/seq/ldo_seq.cmd
+	iverilog -g2012 -c build/seq/ldo_seq.cmd -o $@ rtl/ldo_seq.sv
 
 # Drawn core: each script writes its cell and the generated devices into build/layout/CELL/
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
