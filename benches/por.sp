@@ -1,11 +1,10 @@
-* por: VIN ramp with EN high, brown-out and dip, whole circuit with the sequencer
+* por: VIN ramp with EN high, brown-out and dip, whole circuit with the sequencer as logic
 
 .include fixture.inc
-.include ../spice/ldo_top.sp
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../spice/ldo_top_logic.sp
 
-* The logic cells' clock edges are solved as in the wake bench (doc/failures/logic-timestep.md).
-* With the default truncation control the run stalled on a clock edge at ff_cold.
+* Solver settings of the wake bench. With the default truncation control the kit-cell
+* sequencer's run stalled on a clock edge at ff_cold (doc/failures/logic-timestep.md).
 .options itl4=50 trtol=1 abstol=1e-10 vntol=1e-5
 
 * VIN from 0 V in 20 us; a brown-out to 1.8 V, under the lockout's falling level, from 42 to
@@ -22,7 +21,7 @@ RRSTN RSTNSRC RSTN 1k
 VEN ENSRC 0 {vddd}
 REN ENSRC EN 1k
 
-XDUT VIN 0 VDDD VREF IBIAS EN RSTN CLK VOUT VSENSE PGOOD FAULT ldo_top
+XDUT VIN 0 VDDD VREF IBIAS EN RSTN CLK VOUT VSENSE PGOOD FAULT ldo_top_logic
 RSENSE VOUT VSENSE 1
 RLOAD VOUT 0 1.2k
 CPGOOD PGOOD 0 10f

@@ -8,7 +8,7 @@ label_run = "signoff/notaf_ldo.toml benches at tt, extracted core, commit ".comm
 
 # Wake-up
 set output out."/wake_tt.png"
-set title "Wake-up at 1 mA, whole circuit with the sequencer in kit cells\n".label_run
+set title "Wake-up at 1 mA, whole circuit with the sequencer as logic\n".label_run
 set xlabel "time (us)"
 set ylabel "voltage (V)"
 set y2label "VIN current (mA)"
