@@ -85,12 +85,9 @@ proc main {} {
     set vdd [setting SIGNOFF_VDD]
     set vddd [setting SIGNOFF_VDDD]
     set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set stdcells $pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-    set sequencer $root/build/seq/ldo_seq.sp
-    foreach path [list $stdcells $sequencer] {
-        if {![file readable $path]} {
-            error "missing $path"
-        }
+    set logic $root/build/seq/ldo_seq.vvp
+    if {![file readable $logic]} {
+        error "missing $logic"
     }
     puts "model bench at corner [setting SIGNOFF_CORNER], VIN $vdd V, VDDD $vddd V"
 
@@ -103,7 +100,8 @@ proc main {} {
     write_file $dir/.spiceinit "[join $init \n]\n"
     set core [wiring $root/spice/ldo_core.sp]
     write_file $dir/ldo_core.sp $core
-    write_file $dir/ldo_top.sp "$core\n.include $sequencer\n.include $stdcells\n\n[wiring $root/spice/ldo_top.sp]"
+    set top [string map [list {$ROOT} $root] [wiring $root/spice/ldo_top_logic.sp]]
+    write_file $dir/ldo_top_logic.sp "$core\n$top"
     file copy -force $root/benches/nodeset.inc $dir/nodeset.inc
     foreach deck [glob $root/benches/model/*.sp] {
         file copy -force $deck $dir

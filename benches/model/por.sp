@@ -2,9 +2,9 @@
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include ldo_top.sp
+.include ldo_top_logic.sp
 
-* the wake bench's solver settings for the logic cells' clock edges
+* the wake bench's solver settings
 .options itl4=50 trtol=1 abstol=1e-10 vntol=1e-5
 
 VIN VIN 0 pwl(0 0 20u {vdd} 48u {vdd})
@@ -25,7 +25,7 @@ RRSTN RSTNSRC RSTN 1k
 VEN ENSRC 0 {vddd}
 REN ENSRC EN 1k
 
-XDUT VIN 0 VDDD VREF IBIAS EN RSTN CLK VOUT VSENSE PGOOD FAULT ldo_top
+XDUT VIN 0 VDDD VREF IBIAS EN RSTN CLK VOUT VSENSE PGOOD FAULT ldo_top_logic
 RSENSE VOUT VSENSE 1
 RLOAD VOUT 0 1.2k
 CPGOOD PGOOD 0 10f
