@@ -66,9 +66,15 @@ The drawn blocks pass their own configurations in the same run: DRC clean, LVS m
 margin (ldo_ea) and wake-up time (ldo_pgood) met with the block extracted. ldo_ea covers
 4383.5 um2 and ldo_pgood 1731.9 um2. The run took 22.4 minutes on 8 cores, `make test` included.
 
+Since that run the whole-circuit benches (wake, por, pd with VDDD present and the model bench's
+transistor runs) simulate the sequencer's RTL in Icarus through ngspice's d_cosim instead of its
+kit cells, which cut their run time by a factor of 4 to 10. `doc/runtime.md` describes that view
+and gives each bench's figures at tt on both views and its run time.
+
 ## Use
 
-You need the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Yosys with `read_slang`,
+You need the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, ngspice 45 with XSPICE and its Icarus
+library (`ivlng.so`, `ivlng.vpi`), Yosys with `read_slang`,
 Icarus Verilog, Magic, tclsh 8.6 and the project's sign-off tool, `signoff`. Two commands set up and
 run the main job, then the tests:
 
@@ -91,7 +97,9 @@ While you work on one bench, run it at one corner:
 make sim BENCH=wake CORNER=tt
 ```
 
-`make layout` draws the core into `build/layout/` with Magic (part of `make build`), and
+`make logic` compiles the sequencer's RTL for Icarus into `build/seq/ldo_seq.vvp` (part of `make
+build`), which the whole-circuit benches run through d_cosim. `make layout` draws the core into
+`build/layout/` with Magic (part of `make build`), and
 `make crossings` runs every block's shortest bench at the crossing corners outside CI
 (`doc/crossings.md`). `make compensation` runs the loop model (`doc/compensation.md`), `make
 chp-sweep` repeats the loop bench over C_HP at tt, and `make plots` draws the curves in `doc/img/`
@@ -129,7 +137,7 @@ project does not measure them again.
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit a block, `ldo_core` (analog) and `ldo_top` (with the sequencer) |
+| `spice/` | one hand-written subcircuit a block, `ldo_core` (analog), `ldo_top` (with the sequencer in kit cells) and `ldo_top_logic` (with the sequencer as logic) |
 | `layout/` | the Magic scripts that draw `ldo_ea` and `ldo_pgood` from the kit's device generators |
 | `crossings/` | the configuration of the crossing corners, run by `make crossings` and kept out of CI |
 | `rtl/` | `ldo_seq.sv`, the sequencer |

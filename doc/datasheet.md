@@ -81,6 +81,8 @@ schematics with junction areas and estimated wire loads, and the sequencer is ki
 transistor level. Model figures come from the bench `model` of the same run, and the sequencer's
 figures from its benches `seqbench` and `flow`. The drawn blocks' own configurations,
 `notaf_ldo_ea` and `notaf_ldo_pgood`, add DRC, LVS and their own rows on each block alone.
+The whole-circuit benches have since moved to a view with the sequencer as logic, whose figures
+at tt are in `runtime.md` beside those of the cells.
 
 Corners are those of the locked limits: tt at 3.3 V and 27 C; ss_cold and ss_hot at 2.7 V and
 -40 C and 125 C; ff_hot and ff_cold at 3.6 V and 125 C and -40 C. Resistor and capacitor corners
