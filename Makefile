@@ -26,12 +26,14 @@ build/seq/ldo_seq.sp: rtl/ldo_seq.sv scripts/synth_seq.tcl scripts/seq_netlist.t
 	tclsh scripts/seq_netlist.tcl
 
 # Sequencer as logic: the RTL compiled for Icarus, which ngspice runs through d_cosim
-# The RTL has no timescale of its own, and d_cosim counts time in its units.
+# The RTL has no timescale of its own, and d_cosim counts time in its units. d_cosim matches
+# ports by position only, so the view's vectors are checked against the compiled ports.
 logic: build/seq/ldo_seq.vvp
-build/seq/ldo_seq.vvp: rtl/ldo_seq.sv
+build/seq/ldo_seq.vvp: rtl/ldo_seq.sv spice/ldo_top_logic.sp scripts/logic_ports.tcl
 	mkdir -p build/seq
 	echo "+timescale+1ns/1ps" > build/seq/ldo_seq.cmd
 	iverilog -g2012 -c build/seq/ldo_seq.cmd -o $@ rtl/ldo_seq.sv
+	tclsh scripts/logic_ports.tcl || { rm -f $@; exit 1; }
 
 # Drawn core: each script writes its cell and the generated devices into build/layout/CELL/
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

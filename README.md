@@ -98,7 +98,8 @@ make sim BENCH=wake CORNER=tt
 ```
 
 `make logic` compiles the sequencer's RTL for Icarus into `build/seq/ldo_seq.vvp` (part of `make
-build`), which the whole-circuit benches run through d_cosim. `make layout` draws the core into
+build`), which the whole-circuit benches run through d_cosim, and checks that the logic view's
+vectors follow the module's ports in order. `make layout` draws the core into
 `build/layout/` with Magic (part of `make build`), and
 `make crossings` runs every block's shortest bench at the crossing corners outside CI
 (`doc/crossings.md`). `make compensation` runs the loop model (`doc/compensation.md`), `make
@@ -144,7 +145,7 @@ project does not measure them again.
 | `model/` | `ldo_top.sv`, the real-number model, and its Icarus bench for the model bench's cases |
 | `flow/` | the sequencer's OpenROAD flow: configuration, SDC, the script that runs and times it |
 | `benches/` | the ngspice benches that the sign-off tool runs, their measurements in `measure/`, block benches in `blocks/`, the model bench's decks in `model/` and the sequencer's SystemVerilog benches in `seq/` |
-| `scripts/` | sequencer synthesis and netlist generator, the model bench and its measurements, the sequencer bench's runner, the compensation model, Tian's loop-gain measurement, the C_HP sweep, the crossing runs, the plots and layout pictures |
+| `scripts/` | sequencer synthesis and netlist generator, the logic view's port check, the model bench and its measurements, the sequencer bench's runner, the compensation model, Tian's loop-gain measurement, the C_HP sweep, the crossing runs, the plots and layout pictures |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `tests/` | the project's tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, model, flow, design review, compensation, and a note on each design failure |
