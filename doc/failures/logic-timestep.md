@@ -16,3 +16,7 @@ that is a 1 ns time constant under the source's 5 ns edge. Two trials at ss_cold
 the tighter step control alone passed, and trapezoidal steps with the 1 pF clock load alone
 passed; both changes are kept. A 60 us wake run takes about 200 s of CPU at ss_cold (202 s of user time for
 `signoff sim signoff/notaf_ldo.toml wake --corner ss_cold` on the schematic, 2026-12-25).
+
+The whole-circuit benches have since moved to the logic view of the sequencer
+(whole-circuit-run-time.md). The pd bench's half without VDDD keeps the cells, with no clock, and
+the wake, por and pd decks keep these solver settings.
