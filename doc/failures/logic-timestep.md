@@ -18,5 +18,6 @@ passed; both changes are kept. A 60 us wake run takes about 200 s of CPU at ss_c
 `signoff sim signoff/notaf_ldo.toml wake --corner ss_cold` on the schematic, 2026-12-25).
 
 The whole-circuit benches have since moved to the logic view of the sequencer
-(whole-circuit-run-time.md). The pd bench's half without VDDD keeps the cells, with no clock, and
-the wake, por and pd decks keep these solver settings.
+(whole-circuit-run-time.md). The pd bench's half without VDDD keeps the cells, with no clock.
+The wake, por and pd decks keep these solver options. Wake and por keep their steps of at most
+10 and 20 ns, and pd now takes up to 50 ns.
