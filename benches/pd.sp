@@ -7,7 +7,7 @@
 
 * The kit cells are solved with the configuration's gear steps, a tight truncation control
 * (trtol 1), more iterations a step and absolute tolerances of 0.1 nA and 10 uV, well below
-* what is measured; with default steps, and with trapezoidal steps, the whole-circuit runs
+* what is measured. With default steps, and with trapezoidal steps, the whole-circuit runs
 * stalled on the cells' clock edges at the slow corners (doc/failures/logic-timestep.md).
 .options itl4=50 trtol=1 abstol=1e-10 vntol=1e-5
 

@@ -31,8 +31,8 @@ and ldo_pgood as their extracted layouts and the other blocks as schematics.
 
 | Configuration | Bench | Minutes allowed | View | Before | Now |
 |---|---|---|---|---|---|
-| notaf_ldo | wake | 10 | extracted core, sequencer as logic | over 10 min (time-out); 570 s by hand | 57 s |
-| notaf_ldo | por | 10 | extracted core, sequencer as logic | over 10 min (time-out); 795 s by hand | 82 s |
+| notaf_ldo | wake | 10 | extracted core, sequencer as logic | over 10 min (time-out), 570 s by hand | 57 s |
+| notaf_ldo | por | 10 | extracted core, sequencer as logic | over 10 min (time-out), 795 s by hand | 82 s |
 | notaf_ldo | pd (125 C) | 30 | extracted core, sequencer as logic and in cells | 428 s | 103 s |
 | notaf_ldo | model | 25 | extracted core, sequencer as logic | 914 s | 218 s |
 | notaf_ldo | dc (3.3 V, four loads) | 30 | extracted core | | 12 s |
