@@ -56,6 +56,11 @@ print pgood_final_v
 let t_wake_us = (max(t_settle, t_pgood) - t_en)*1e6 + 0*run_end
 print t_wake_us
 
+* VOUT at the comparator's first rise
+meas tran vout_cmp find v(vout) when v(xdut.cmp)=$&half rise=1
+let vout_cmp_rise_v = vout_cmp + 0*run_end
+print vout_cmp_rise_v
+
 * inrush and peak
 meas tran iin_min min i(vin) from=5u to=40u
 let iin_peak_ma = -1000*iin_min + 0*run_end

@@ -154,6 +154,7 @@ check wake_pgood_last_pgood_final $run pgood_final_v 1.32 1e-3
 check wake_pgood_last_wake $run t_wake_us [expr {($t_pgood - $t_en) * 1e6}] 0.005
 check wake_pgood_last_inrush $run iin_peak_ma 35.0 0.05
 check wake_pgood_last_vout_peak $run vout_peak_v 1.22 1e-4
+check wake_pgood_last_cmp_rise $run vout_cmp_rise_v 1.11 1e-4
 
 # The overshoot to 1.3 V leaves the band and falls back into it at the last crossing.
 set run [run_case wake_vout_last wake tran]
@@ -166,6 +167,8 @@ check wake_vout_last_pgood_final $run pgood_final_v 1.32 1e-3
 check wake_vout_last_wake $run t_wake_us [expr {($t_settle - $t_en) * 1e6}] 0.005
 check wake_vout_last_inrush $run iin_peak_ma 35.0 0.05
 check wake_vout_last_vout_peak $run vout_peak_v 1.3 1e-4
+check wake_vout_last_cmp_rise $run vout_cmp_rise_v 1.04125 1e-4
+must_fail wake_no_cmp [run_case wake_pgood_low wake tran] vout_cmp_rise_v
 
 set run [run_case wake_no_pgood wake tran]
 must_fail wake_no_pgood_wake $run t_wake_us

@@ -14,6 +14,12 @@ VDRIVE VOUT 0 pwl(0 0 1u 0 2u 2.0 3u 0 6u 0 10u 1.2 11u 1.21 12u 1.2 29u 1.2 30u
 VIN VIN 0 3.3
 IDRAW VIN 0 pwl(0 0 1u 0 2u 80m 3u 0 7u 0 8u 20m 9u 0 14u 0 15u 35m 16u 0 30u 0 31u -60m 32u 0 40u 0)
 
+* Comparator inside the macro: first up at 9.7 us with VOUT at 1.11 V, down and up again at 20 us
+.subckt holder
+VCMP CMP 0 pwl(0 0 9.65u 0 9.75u 1.32 12.8u 1.32 12.9u 0 19.95u 0 20.05u 1.32 40u 1.32)
+.ends holder
+XDUT holder
+
 * Run only, leaving the measurement to the test
 * The test places the .control lines of benches/wake.sp after the tran line below.
 .control
