@@ -91,8 +91,10 @@ foreach name $tail_row {
     incr index
 }
 set tail_last [expr {($index - 1) * $tail_pitch}]
-hwire metal2 [expr {$tail_pitch - 2.39}] [expr {$tail_last - $tail_pitch - 1.99}] $tail_bus
-hwire metal2 -5.0 [expr {$tail_last - $tail_pitch + 0.2}] $bias_bus
+
+# Run both buses from dummy to dummy
+hwire metal2 -2.34 [expr {$tail_last + 2.34}] $tail_bus
+hwire metal2 -5.0 [expr {$tail_last + 2.34}] $bias_bus
 set index 0
 foreach name $tail_row {
     set x [expr {$index * $tail_pitch}]
@@ -107,10 +109,14 @@ foreach name $tail_row {
     }
     incr index
 }
-ring -3.64 [expr {$tail_y - 2.5}] [expr {$tail_last + 3.64}] [expr {$tail_y + 3.4}] hvpsd hvpsc
+set tail_ring [list -3.64 [expr {$tail_y - 2.5}] [expr {$tail_last + 3.64}] [expr {$tail_y + 3.4}]]
+ring {*}$tail_ring hvpsd hvpsc
 
-# Place the inputs in common centroid: dummy, REF FB CP CP FB REF, dummy
-set input_row {DUMMY XMREF1 XMFB1 XMCP1 XMCP2 XMFB2 XMREF2 DUMMY}
+# Place the inputs in common centroid: dummy, FB REF CP CP REF FB, dummy
+# REF reaches GATE with twice the weight of FB or CP, so it takes the middle places. A quadratic
+# gradient then leaves REF less than half a unit from the mean of FB and CP, against five units
+# with REF outermost.
+set input_row {DUMMY XMFB1 XMREF1 XMCP1 XMCP2 XMREF2 XMFB2 DUMMY}
 set input_pitch 3.3
 set input_x -1.0
 set input_y 9.2
@@ -133,16 +139,23 @@ foreach name $input_row {
     incr index
 }
 set input_last [expr {$input_x + ($index - 1) * $input_pitch}]
+set row_left [expr {$input_x - 1.34}]
+set row_right [expr {$input_last + 1.34}]
 # Tie the dummies to the ring
 rect metal1 -3.54 [expr {$input_y - 1.0}] [expr {$input_x - 1.06}] [expr {$input_y + 1.0}]
 rect metal1 [expr {$input_last + 1.06}] [expr {$input_y - 1.0}] [expr {$input_last + 2.54}] [expr {$input_y + 1.0}]
+
+# Run every bus over the row from the left dummy's edge, past the right dummy to its junction
+# The buses over the channels leave the row on the right only, so each half lies under TAIL, DIODE
+# and GATE alike, and each gate bus covers the whole row above the gate contacts.
 set junction_x 26.4
-hwire metal2 [expr {$input_x + $input_pitch + 0.99}] [expr {$riser_x + 0.2}] $input_tail
-hwire metal2 [expr {$input_x + 2 * $input_pitch - 1.39}] [expr {$junction_x + 0.2}] $diode_bus
-hwire metal2 [expr {$input_x + $input_pitch - 1.39}] 30.0 $gate_bus
-hwire metal2 -5.0 [expr {$input_x + 6 * $input_pitch + 0.2}] [dict get $gate_row XMREF]
-hwire metal2 -5.0 [expr {$input_x + 5 * $input_pitch + 0.2}] [dict get $gate_row XMFB]
-hwire metal2 [expr {$input_x + 3 * $input_pitch - 0.2}] 32.2 $cp_bus
+set stack_x 27.2
+hwire metal2 $row_left [expr {$riser_x + 0.2}] $input_tail
+hwire metal2 $row_left [expr {$junction_x + 0.2}] $diode_bus
+hwire metal2 $row_left 30.0 $gate_bus
+hwire metal2 -5.0 $row_right [dict get $gate_row XMREF]
+hwire metal2 -5.0 $row_right [dict get $gate_row XMFB]
+hwire metal2 $row_left [expr {$stack_x + 0.2}] $cp_bus
 set index 0
 foreach name $input_row {
     set x [expr {$input_x + $index * $input_pitch}]
@@ -157,7 +170,8 @@ foreach name $input_row {
     }
     incr index
 }
-ring -3.64 [expr {$tail_y + 2.8}] [expr {$input_last + 2.64}] [expr {$input_y + 9.2}] hvpsd hvpsc
+set input_ring [list -3.64 [expr {$tail_y + 2.8}] [expr {$input_last + 2.64}] [expr {$input_y + 9.2}]]
+ring {*}$input_ring hvpsd hvpsc
 
 # Join the tail node of both rows
 vwire metal3 $riser_x [expr {$tail_bus - 0.2}] [expr {$input_tail + 0.2}]
@@ -189,9 +203,11 @@ foreach name $mirror_row {
     incr index
 }
 set mirror_last [expr {$mirror_x + ($index - 1) * $mirror_pitch}]
+
+# Run the drain buses over all five units and the gate bus below them
 vwire metal2 $junction_x [expr {$mirror_bias - 0.2}] [expr {$mirror_diode + 0.2}]
-hwire metal2 [expr {$junction_x - 0.2}] [expr {$mirror_x + 3 * $mirror_pitch - 1.99}] $mirror_diode
-hwire metal2 [expr {$junction_x - 0.2}] [expr {$mirror_x + 3 * $mirror_pitch + 0.2}] $mirror_bias
+hwire metal2 [expr {$junction_x - 0.2}] [expr {$mirror_last + 2.34}] $mirror_diode
+hwire metal2 [expr {$junction_x - 0.2}] [expr {$mirror_last + 2.34}] $mirror_bias
 hwire metal2 29.0 59.5 $mirror_gate
 set index 0
 foreach name $mirror_row {
@@ -208,7 +224,8 @@ foreach name $mirror_row {
 }
 set well_x1 [expr {$mirror_x - 4.44}]
 set well_x2 [expr {$mirror_last + 4.44}]
-rect nwell $well_x1 [expr {$mirror_y - 3.7}] $well_x2 [expr {$mirror_y + 3.2}]
+set mirror_well [list $well_x1 [expr {$mirror_y - 3.7}] $well_x2 [expr {$mirror_y + 3.2}]]
+rect nwell {*}$mirror_well
 ring [expr {$well_x1 + 0.8}] [expr {$mirror_y - 2.9}] [expr {$well_x2 - 0.8}] [expr {$mirror_y + 2.4}] hvnsd hvnsc
 
 # Place the high-pass capacitor, top plate (TopMetal1) to CP and bottom plate (Metal5) to VSENSE
@@ -223,17 +240,18 @@ rect metal3 27.0 [expr {$stack_y - 0.2}] 28.0 [expr {$stack_y + 0.2}]
 rect metal4 27.6 [expr {$stack_y - 0.2}] 28.6 [expr {$stack_y + 0.2}]
 rect metal5 28.0 [expr {$stack_y - 1.0}] 30.4 [expr {$stack_y + 1.0}]
 rect metal6 24.0 [expr {$stack_y - 1.0}] 30.4 22.0
-via 2 27.2 $stack_y
+via 2 $stack_x $stack_y
 via 3 27.8 $stack_y
 via 4 28.4 $stack_y
 rect via5 29.29 [expr {$stack_y - 0.31}] 29.91 [expr {$stack_y + 0.31}]
 
 # Place the return resistor as 30 segments of 32 um in series, both ends at the bottom
+# It keeps 1 um above the mirror's N-well, with the bottom of its own p+ ring between them.
 set segments 30
 set segment_length 32
 set segment_pitch 0.68
 set segment_x 32.0
-set resistor_bottom 13.0
+set resistor_bottom 14.0
 set resistor_top [expr {$resistor_bottom + $segment_length + 0.4}]
 place XRHP rsil [expr {$segment_x + ($segments - 1) * $segment_pitch / 2}] \
     [expr {$resistor_bottom + $segment_length / 2 + 0.2}] \
@@ -245,15 +263,31 @@ for {set segment 0} {$segment < $segments - 1} {incr segment} {
     rect metal1 [expr {$x - 0.23}] [expr {$y - 0.15}] [expr {$x + $segment_pitch + 0.23}] [expr {$y + 0.15}]
 }
 
-# Take CP and VREFH from the free ends
+# Take CP and VREFH from the free ends, across the ring on metal2
 set resistor_last [expr {$segment_x + ($segments - 1) * $segment_pitch}]
+set resistor_track [expr {$resistor_bottom - 0.45}]
 foreach x [list $segment_x $resistor_last] {
     rect metal1 [expr {$x - 0.23}] [expr {$resistor_bottom - 0.7}] [expr {$x + 0.23}] [expr {$resistor_bottom + 0.08}]
+    via 1 $x $resistor_track
 }
-vwire metal2 $segment_x [expr {$resistor_bottom - 0.65}] [expr {$stack_y + 0.2}]
-via 1 $segment_x [expr {$resistor_bottom - 0.45}]
-hwire metal2 [expr {$resistor_last - 0.2}] 59.5 [expr {$resistor_bottom - 0.45}]
-via 1 $resistor_last [expr {$resistor_bottom - 0.45}]
+hwire metal2 [expr {$stack_x - 0.2}] [expr {$segment_x + 0.2}] $resistor_track
+vwire metal2 $stack_x [expr {$resistor_track - 0.2}] [expr {$stack_y + 0.2}]
+hwire metal2 [expr {$resistor_last - 0.2}] 59.5 $resistor_track
+
+# Ring the resistor with VSS taps and strap the ring to the input ring
+set resistor_ring [list 30.6 [expr {$resistor_bottom - 1.8}] 53.2 [expr {$resistor_top + 1.4}]]
+ring {*}$resistor_ring hvpsd hvpsc
+rect metal1 [expr {[lindex $input_ring 2] - 0.5}] 15.0 [expr {[lindex $resistor_ring 0] + 0.3}] 15.6
+
+# Block metal fill over the matched devices and the resistor
+# Magic's fillblock is the kit's NoMetFiller layer, which its Metal1 to TopMetal2 fillers keep clear.
+# It sits on Magic's comment plane, so the extraction reads it as nothing. The per-layer no-fill
+# layers would come back from GDS as obstructions on the wiring planes and hide the wires' sidewall
+# and fringe capacitance. Activ and GatPoly fill keep 1.1 um from any gate, contact or p+ tap and
+# need a 3.4 um square or a 5 by 1.4 um bar, so none fits inside the rings.
+foreach area [list $tail_ring $input_ring $mirror_well $resistor_ring] {
+    rect fillblock {*}$area
+}
 
 # Label the ports on plain metal1 beside the tap rings, since Magic moves a label on a tap onto its contact
 pin VSS metal1 2.19 [expr {$tail_y - 1.6}]
@@ -262,7 +296,7 @@ pin IB metal2 -4.8 $bias_bus
 pin VREFS metal2 -4.8 [dict get $gate_row XMREF]
 pin FB metal2 -4.8 [dict get $gate_row XMFB]
 pin GATE metal2 59.3 $mirror_gate
-pin VREFH metal2 59.3 [expr {$resistor_bottom - 0.45}]
+pin VREFH metal2 59.3 $resistor_track
 pin VSENSE metal5 -5.4 $cap_y
 
 # Write the cells drawn here only, because writeall force also tries Magic's empty start-up cell

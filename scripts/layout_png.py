@@ -38,6 +38,14 @@ with tempfile.TemporaryDirectory() as scratch:
     view.load_layer_props(os.path.join(kit, "klayout", "tech", "sg13g2.lyp"))
     view.max_hier()
 
+    # Outline the metal fill blocks in grey, since the kit's colour barely shows on white
+    for layer in view.each_layer():
+        if layer.source.startswith("160/0"):
+            layer.frame_color = 0x707070
+            layer.fill_color = 0x707070
+            layer.dither_pattern = 1
+            layer.line_style = 2
+
     # Keep the top cell's port labels only
     layout = view.active_cellview().layout()
     top = view.active_cellview().cell
