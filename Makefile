@@ -9,7 +9,7 @@ BENCH ?= wake
 CORNER ?= tt
 export TMPDIR := /tmp
 
-.PHONY: all setup build seq spiceinit layout sim test signoff flow flow-png compensation chp-sweep plots crossings clean
+.PHONY: all setup build seq spiceinit layout sim test signoff flow flow-png compensation chp-sweep loop-rsil plots crossings clean
 
 all: build
 
@@ -70,6 +70,10 @@ compensation:
 # Loop margin over C_HP at tt, recorded in doc/compensation.md
 chp-sweep: build
 	tclsh scripts/chp_sweep.tcl
+
+# Loop margin at tt with the rsil bodies' capacitance on their segments' ends, recorded in doc/compensation.md
+loop-rsil: layout spiceinit
+	tclsh scripts/loop_rsil.tcl
 
 # Every block's shortest bench at the crossing corners, outside CI, recorded in doc/crossings.md
 crossings: build

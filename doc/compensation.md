@@ -64,3 +64,26 @@ fast corner loses most; at the five corners of the locked limits the worst margi
 (ff_cold, 10 uA), against 45, from `signoff run signoff/notaf_ldo.toml` on the schematic. The
 transistors prefer a longer tau than the model (16.5 ns against 12.5 ns) because the model's
 gate-node capacitance and pass transconductances are hand estimates.
+
+## Resistor body capacitance
+
+Magic's capacitance-only extraction, which the sign-off tool simulates, puts the capacitance of
+each rsil segment's body of R_HP on a node of its own that no resistor terminal touches. In ldo_ea
+that is 63.8 fF to other nodes (mostly VSS) and 68.0 fF between the 30 segments, and the
+simulation loses it. `make loop-rsil` stands in for it. It extracts the drawn ldo_ea the same way
+(Magic, GDS flattened, capacitance only), moves each body's capacitance half onto each end of its
+segment with `scripts/rsil_body.tcl`, and runs the loop bench at tt on both netlists. A quarter of
+the capacitance between neighbouring segments then lands between their shared end and itself
+(17.7 fF) and is dropped. The script's tests are in `tests/test_rsil_body.tcl`.
+
+Output of `make loop-rsil` on the layout of this branch, margins in degrees (extracted layout of
+ldo_ea, the other blocks as schematics, tt):
+
+| netlist | PM at 10 uA | PM at 200 uA | PM at 2 mA |
+|---|---|---|---|
+| as extracted, bodies floating | 66.25 | 68.98 | 60.47 |
+| bodies on their segments' ends | 66.22 | 68.76 | 60.23 |
+
+The first row equals the tt figures of `signoff run signoff/notaf_ldo_ea.toml` on the same
+layout. The body capacitance costs at most 0.24 degrees, against a worst signed-off margin of
+56.8 degrees (ff_cold, 10 uA) and the specification's 45.
