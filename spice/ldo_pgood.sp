@@ -68,9 +68,12 @@ XSENSE_FALL2 OUT_H PGF SOURCE_FALL VSS sg13_hv_nmos w=2u l=2u
 * matches its reference device
 
 * Mirror load
-XMIRROR_DIODE MIRROR MIRROR VIN VIN sg13_hv_pmos w=1u l=4u
+* Each side is two halves of 0.5 um, drawn diode, output, output, diode.
+XMIRROR_DIODE1 MIRROR MIRROR VIN VIN sg13_hv_pmos w=0.5u l=4u
+XMIRROR_DIODE2 MIRROR MIRROR VIN VIN sg13_hv_pmos w=0.5u l=4u
 * long for gain and matching, about 0.9 V source-gate at 500 nA
-XMIRROR_OUT OUT_H MIRROR VIN VIN sg13_hv_pmos w=1u l=4u
+XMIRROR_OUT1 OUT_H MIRROR VIN VIN sg13_hv_pmos w=0.5u l=4u
+XMIRROR_OUT2 OUT_H MIRROR VIN VIN sg13_hv_pmos w=0.5u l=4u
 * matches the diode
 
 * Power-down pull
