@@ -50,7 +50,7 @@ proc well {x1 y1 x2 y2} {
     rect nwell [expr {$x1 - 1.06}] [expr {$y1 - 1.06}] [expr {$x2 + 1.06}] [expr {$y2 + 1.06}]
 }
 
-# Track bookkeeping: every x that a track of NET at Y must reach
+# Record an x that the track of a net at one height must reach
 proc reach {net y x} {
     global tracks
     lappend tracks([list $net $y]) $x
@@ -62,11 +62,11 @@ proc tie {net y x} {
     via1 $x $y
 }
 
-# Label a port on its track
+# Run a port's track out to its label
 proc pin {net y x} {
+    global pins
     reach $net $y $x
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $net c metal2
+    lappend pins $net $x $y
 }
 
 # Place one generated device and run its terminals to the tracks of its group
@@ -439,7 +439,7 @@ foreach area [list {-5.44 -11.49 39.04 4.69} {-4.0 5.69 37.12 12.31} [lrange $ma
     rect fillblock {*}$area
 }
 
-# Label the ports on their tracks
+# Take the ports to the edges
 pin PGR -2.5 39.8
 pin PGF -3.7 39.8
 pin IB -6.24 39.8
@@ -457,6 +457,10 @@ foreach key [array names tracks] {
     set left [tcl::mathfunc::min {*}$tracks($key)]
     set right [expr {max([tcl::mathfunc::max {*}$tracks($key)], $left + 0.3)}]
     rect metal2 [expr {$left - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
+}
+foreach {net x y} $pins {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $net c metal2
 }
 
 # Write the cell and its devices
