@@ -63,8 +63,9 @@ transistor level. The datasheet, `doc/datasheet.md`, gives each corner.
 | Routed sequencer, router and antenna violations | 0 | 0 | routed layout |
 
 The drawn blocks pass their own configurations in the same run: DRC clean, LVS match, phase
-margin (ldo_ea) and wake-up time (ldo_pgood) met with the block extracted. ldo_ea covers
-4383.5 um2 and ldo_pgood 1731.9 um2. The run took 22.4 minutes on 8 cores, `make test` included.
+margin (ldo_ea) and wake-up time (ldo_pgood) met with the block extracted. The run took 22.4
+minutes on 8 cores, `make test` included. The core has been redrawn since that run: ldo_ea
+covers 4383.5 um2 and ldo_pgood 3195.7 um2 (`doc/datasheet.md`, section Layout).
 
 ## Use
 
@@ -94,7 +95,8 @@ make sim BENCH=wake CORNER=tt
 `make layout` draws the core into `build/layout/` with Magic (part of `make build`), and
 `make crossings` runs every block's shortest bench at the crossing corners outside CI
 (`doc/crossings.md`). `make compensation` runs the loop model (`doc/compensation.md`), `make
-chp-sweep` repeats the loop bench over C_HP at tt, and `make plots` draws the curves in `doc/img/`
+chp-sweep` repeats the loop bench over C_HP at tt, `make loop-rsil` runs it at tt with the high-pass
+resistor's body capacitance on its segments' ends, and `make plots` draws the curves in `doc/img/`
 from tt runs. `make flow` runs the sequencer's OpenROAD flow into `build/flow/` (about a minute),
 and `make flow-png` draws the routed block. The model's comparison and the sequencer's bench run
 through the sign-off tool like any bench:
@@ -136,7 +138,7 @@ project does not measure them again.
 | `model/` | `ldo_top.sv`, the real-number model, and its Icarus bench for the model bench's cases |
 | `flow/` | the sequencer's OpenROAD flow: configuration, SDC, the script that runs and times it |
 | `benches/` | the ngspice benches that the sign-off tool runs, their measurements in `measure/`, block benches in `blocks/`, the model bench's decks in `model/` and the sequencer's SystemVerilog benches in `seq/` |
-| `scripts/` | sequencer synthesis and netlist generator, the model bench and its measurements, the sequencer bench's runner, the compensation model, Tian's loop-gain measurement, the C_HP sweep, the crossing runs, the plots and layout pictures |
+| `scripts/` | sequencer synthesis and netlist generator, the model bench and its measurements, the sequencer bench's runner, the compensation model, Tian's loop-gain measurement, the C_HP sweep, the resistor-body netlist edit and its loop run, the crossing runs, the plots and layout pictures |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `tests/` | the project's tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, model, flow, design review, compensation, and a note on each design failure |

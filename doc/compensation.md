@@ -76,8 +76,8 @@ segment with `scripts/rsil_body.tcl`, and runs the loop bench at tt on both netl
 the capacitance between neighbouring segments then lands between their shared end and itself
 (17.7 fF) and is dropped. The script's tests are in `tests/test_rsil_body.tcl`.
 
-Output of `make loop-rsil` on the layout of this branch, margins in degrees (extracted layout of
-ldo_ea, the other blocks as schematics, tt):
+Output of `make loop-rsil` on commit 9f92d16, margins in degrees (extracted layout of ldo_ea,
+the other blocks as schematics, tt, 39 s for both netlists and the three loads):
 
 | netlist | PM at 10 uA | PM at 200 uA | PM at 2 mA |
 |---|---|---|---|
@@ -85,5 +85,5 @@ ldo_ea, the other blocks as schematics, tt):
 | bodies on their segments' ends | 66.22 | 68.76 | 60.23 |
 
 The first row equals the tt figures of `signoff run signoff/notaf_ldo_ea.toml` on the same
-layout. The body capacitance costs at most 0.24 degrees, against a worst signed-off margin of
-56.8 degrees (ff_cold, 10 uA) and the specification's 45.
+layout and circuit. The body capacitance costs at most 0.24 degrees, against a
+worst margin of 56.77 degrees in that run (ff_cold, 10 uA) and the specification's 45.

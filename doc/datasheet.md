@@ -245,14 +245,30 @@ run either.
 
 | Block | Area | Wiring capacitance | Checks |
 |---|---|---|---|
-| ldo_ea with R_HP and C_HP | 4383.5 um2 (about 83.5 by 52.5 um) | 240 fF | DRC clean, LVS match |
-| ldo_pgood | 1731.9 um2 (about 42.4 by 40.3 um) | 133 fF | DRC clean, LVS match |
+| ldo_ea with R_HP and C_HP | 4383.5 um2 (83.75 by 52.34 um) | 249 fF | DRC clean, LVS match |
+| ldo_pgood with its held reference | 3195.7 um2 (54.90 by 58.21 um) | 219 fF | DRC clean, LVS match |
 
-The three inputs of ldo_ea lie in one common-centroid row with dummies at both ends, its mirror
-units are interdigitated and its tail units sit in one row with dummies. The comparator's two
-pairs are cross-coupled. Substrate ties ring every NMOS group and each PMOS well is tied to its
-source rail; the comparator's VDDD devices have a well of their own. The areas and the checks
-come from the blocks' own configurations in the same CI run.
+The three inputs of ldo_ea lie in one common-centroid row, dummy FB REF CP CP REF FB dummy. REF
+reaches GATE with twice the weight of FB or CP, so it takes the middle places, where a quadratic
+gradient leaves it close to the mean of the other two. Every bus over the row (TAIL, DIODE,
+GATE and the three gate buses) runs from dummy to dummy, so each half lies under the same
+metal. The mirror units are interdigitated (dummy, diode, output, diode, dummy) under drain
+buses that cover all five, and the tail units sit in one row with dummies under buses that run
+from dummy to dummy. The high-pass resistor has a p+ tap ring of its own, whose lower side lies
+between it and the mirror's N-well.
+
+In ldo_pgood the two pairs are cross-coupled in one row with dummies. PGR and PGF run on
+tracks with the same neighbours (VSS, then REF_HELD between them), and couple 5.72 fF and
+5.63 fF to REF_HELD in the extraction. The columns that leave the pair row lie over its dummies.
+The mirror is split into halves drawn diode, output, output, diode. The hold capacitor lies
+over the tail, the pairs and the mirror, centred on the pairs, with its VSS bottom plate
+between them and REF_HELD, and it and the filter resistor are kept away from the latch.
+
+Substrate ties ring every NMOS group and each PMOS well is tied to its source rail. The
+comparator's VDDD devices have a well of their own. Metal fill is blocked over the matched
+devices and the resistors with the kit's NoMetFiller layer, and Activ and GatPoly fill cannot
+fit inside the rings. The areas, wiring capacitances and checks come from `signoff run` of
+`signoff/notaf_ldo_ea.toml` and `signoff/notaf_ldo_pgood.toml` on commit 9f92d16.
 
 ![ldo_ea](img/layout_ldo_ea.png)
 
