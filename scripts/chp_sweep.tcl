@@ -54,6 +54,22 @@ foreach value $values {
     foreach file [glob [file join $root benches *.inc] [file join $root benches loop.sp]] {
         file copy $file [file join $folder benches]
     }
+
+    # Move the fixture's models to the top of each deck
+    # ngspice here loses cap_cmim when the fixture's .lib lines are read from an included file.
+    set fixture [file join $folder benches fixture.inc]
+    set handle [open $fixture]
+    set text [read $handle]
+    close $handle
+    set models [join [regexp -all -inline -line {^\.lib .*$} $text] \n]
+    if {$models eq ""} {
+        puts stderr "chp_sweep: benches/fixture.inc has no .lib line"
+        exit 2
+    }
+    regsub -all -line {^\.lib .*$} $text "" text
+    set handle [open $fixture w]
+    puts -nonewline $handle $text
+    close $handle
     file mkdir [file join $folder build seq]
 
     # Run each load
@@ -67,6 +83,8 @@ foreach value $values {
         regsub {\.param iload=\S+} $deck ".param iload=$load" deck
         regsub -all {\.include ([a-z_]+\.inc)} $deck ".include ../benches/\\1" deck
         regsub {\.include \.\./spice/} $deck ".include ../spice/" deck
+        set title [string range $deck 0 [string first \n $deck]]
+        set deck "$title[string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $models]\n[string range $deck [string length $title] end]"
         set handle [open [file join $run loop.sp] w]
         puts -nonewline $handle $deck
         close $handle
