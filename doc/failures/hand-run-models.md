@@ -12,7 +12,8 @@ The sign-off tool replaces those lines with its own corner libraries at the top 
 its runs are not affected.
 
 Fix: `scripts/loop_rsil.tcl` and `scripts/chp_sweep.tcl` drop the `.lib` lines from their copy
-of the fixture and write them at the top of each deck, as the sign-off tool does with its own. The loop run on
+of the fixture and write the typical corner's libraries at the top of each deck instead, as the
+sign-off tool does with its own. The loop run on
 the unedited extraction then gives the sign-off tool's tt margins to the hundredth of a degree,
 and the C_HP sweep at 1.25 pF runs again (68.11, 69.04 and 59.92 degrees at 10 uA, 200 uA and
 2 mA on the schematic at tt, commit 917e4b5, a circuit newer than the sweep's table in
