@@ -113,9 +113,9 @@ set tail_ring [list -3.64 [expr {$tail_y - 2.5}] [expr {$tail_last + 3.64}] [exp
 ring {*}$tail_ring hvpsd hvpsc
 
 # Place the inputs in common centroid: dummy, FB REF CP CP REF FB, dummy
-# REF reaches GATE with twice the weight of FB or CP, so it takes the middle places. A quadratic
-# gradient then leaves REF less than half a unit from the mean of FB and CP, against five units
-# with REF outermost.
+# REF reaches GATE with twice the weight of FB or CP, so it takes the middle places. Under a
+# quadratic gradient REF then differs from the mean of FB and CP by a fifth of what it does with
+# REF outermost, the least that any order of this row gives.
 set input_row {DUMMY XMFB1 XMREF1 XMCP1 XMCP2 XMREF2 XMFB2 DUMMY}
 set input_pitch 3.3
 set input_x -1.0

@@ -249,8 +249,9 @@ run either.
 | ldo_pgood with its held reference | 3195.7 um2 (54.90 by 58.21 um) | 219 fF | DRC clean, LVS match |
 
 The three inputs of ldo_ea lie in one common-centroid row, dummy FB REF CP CP REF FB dummy. REF
-reaches GATE with twice the weight of FB or CP, so it takes the middle places, where a quadratic
-gradient leaves it close to the mean of the other two. Every bus over the row (TAIL, DIODE,
+reaches GATE with twice the weight of FB or CP, so it takes the middle places. Under a
+quadratic gradient REF then differs from the mean of FB and CP by a fifth of what it does with
+REF outermost, the least that any order of this row gives. Every bus over the row (TAIL, DIODE,
 GATE and the three gate buses) runs from dummy to dummy, so each half lies under the same
 metal. The mirror units are interdigitated (dummy, diode, output, diode, dummy) under drain
 buses that cover all five, and the tail units sit in one row with dummies under buses that run
