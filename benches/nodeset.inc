@@ -12,6 +12,7 @@
 .nodeset v(xdut.bias_en_h)={vdd} v(xdut.pd_h)=0 v(xdut.pd_hb)={vdd}
 .nodeset v(xdut.xpgood.out_h)=0.2 v(xdut.xpgood.out_hb)={vdd} v(xdut.xpgood.out_hbb)=0 v(cmp)={vddd}
 .nodeset v(xdut.xpgood.seen)={vdd} v(xdut.xpgood.seen_b)=0 v(xdut.xpgood.track)={vdd}
+.nodeset v(xdut.xpgood.ref_held)=1 v(xdut.xpgood.ref_filter)=1
 .nodeset v(xdut.xshift.wait)=0 v(xdut.xshift.wait_b)={vdd} v(xdut.xshift.wait_h)=0
 .nodeset v(xdut.xpgood.tail)=0.3 v(xdut.xpgood.source_fall)=0.3 v(xdut.xpgood.source_rise)=0.4 v(xdut.xpgood.mirror)={vdd-0.9}
 

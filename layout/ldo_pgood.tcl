@@ -190,10 +190,12 @@ box values 0 0 0 0
 getcell ldo_pgood_marks child 0 0 parent 0 0
 
 # Pairs: dummy, rise and fall pairs cross-coupled, dummy
-# Gate tracks below the row: VSS, PGR, REF_HELD, PGF, VSS, so that PGR and PGF see the same
-# neighbours. Every track runs from dummy to dummy, and the Metal3 columns leave over the dummies.
+# Gate tracks below the row: VSS, PGR, VSS, PGF, VSS, REF_HELD, so that PGR and PGF see the same
+# neighbours. The held reference lies beyond a VSS track, because a track beside PGR and PGF
+# raised it by 11 mV as they ramped at wake-up. Every track runs from dummy to dummy, and the
+# Metal3 columns leave over the dummies.
 set side bottom
-set gate_tracks {VSS -1.9 PGR -2.5 REF_HELD -3.1 PGF -3.7}
+set gate_tracks {VSS -1.9 PGR -2.45 VSS -3.0 PGF -3.55 VSS -4.1 REF_HELD -4.65}
 set diffusion_tracks {SOURCE_RISE 1.7 MIRROR 2.3 SOURCE_FALL 2.9 OUT_H 3.5}
 set index 0
 foreach {name left gate right} {
@@ -211,11 +213,11 @@ foreach {name left gate right} {
     device $name nmos 2 2 [expr {$index * 3.68}] 0.0 $left $gate $right
     incr index
 }
-foreach {net y} [concat $gate_tracks $diffusion_tracks {VSS -4.3}] {
+foreach {net y} [concat $gate_tracks $diffusion_tracks] {
     reach $net $y -1.34
     reach $net $y 34.46
 }
-foreach y {-1.9 -4.3} {
+foreach y {-1.9 -3.0 -4.1} {
     tie VSS $y -5.22
     tie VSS $y 38.82
 }
@@ -342,7 +344,7 @@ well 26.4 32.35 33.4 40.85
 # Hold switch, in a ring of its own beside the pairs
 set side top
 set gate_tracks {TRACK 0.0}
-set diffusion_tracks {REF_FILTER -3.1 REF_HELD -3.1}
+set diffusion_tracks {REF_FILTER -3.1 REF_HELD -4.65}
 device XHOLD_SWITCH nmos 0.5 0.5 -8.0 -1.0 REF_FILTER TRACK REF_HELD
 ring hvpsd -9.19 -5.05 -6.81 0.75
 rect metal1 -6.47 -5.49 -5.34 -5.05
@@ -389,10 +391,10 @@ select clear
 # Stack REF_HELD from its column up to the top plate
 set stack_y -8.0
 via 2 -7.0 $stack_y
-rect metal3 -7.15 $stack_y -6.85 -2.95
-rect metal2 -7.15 -3.25 -6.85 -2.95
-rect via2 -7.1 -3.2 -6.9 -3.0
-reach REF_HELD -3.1 -7.0
+rect metal3 -7.15 $stack_y -6.85 -4.5
+rect metal2 -7.15 -4.8 -6.85 -4.5
+rect via2 -7.1 -4.75 -6.9 -4.55
+reach REF_HELD -4.65 -7.0
 rect metal3 -7.8 [expr {$stack_y - 0.2}] -6.8 [expr {$stack_y + 0.2}]
 via 3 -7.6 $stack_y
 rect metal4 -8.4 [expr {$stack_y - 0.2}] -7.4 [expr {$stack_y + 0.2}]
@@ -440,8 +442,8 @@ foreach area [list {-5.44 -11.49 39.04 4.69} {-4.0 5.69 37.12 12.31} [lrange $ma
 }
 
 # Take the ports to the edges
-pin PGR -2.5 39.8
-pin PGF -3.7 39.8
+pin PGR -2.45 39.8
+pin PGF -3.55 39.8
 pin IB -6.24 39.8
 pin VSS -10.3 39.8
 pin VIN 9.9 39.8

@@ -38,9 +38,12 @@ XRPG2 PGF PGR VSS rhigh w=0.5u l=200u b=0
 * 0.59 MOhm: PGR at 1.0 V for VOUT of 1.113 V, 3 mV under 93 %, because the comparator's own offset
 * puts its slow-ramp threshold 4 mV above the tap's
 XRPG3 PGR VSS VSS rhigh w=0.5u l=3042u b=0
-* 8.99 MOhm, with the middle segment 9.58 MOhm as before, so PGF does not move
-XCPG VSENSE PGR cap_cmim w=25.8u l=25.8u
-* 1 pF: the string's own capacitance held PGR about 200 ns behind VOUT on the wake-up ramp
+* 8.99 MOhm: with the middle segment 9.58 MOhm as before, so PGF does not move
+XCPG1 VSENSE PGR cap_cmim w=25.8u l=25.8u
+XCPG2 VSENSE PGR cap_cmim w=25.8u l=25.8u
+XCPG3 VSENSE PGR cap_cmim w=25.8u l=25.8u
+* 3 pF in all: on the wake-up ramp PGR then leads its share of VOUT by about as much as the
+* comparator's output node lags, so CMP first rises at 93 % there as on a slow ramp
 
 * wire loads
 XCW1 GATE VSS cparasitic c=10f
