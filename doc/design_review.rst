@@ -210,3 +210,162 @@ cells and a 1.2 kOhm load; F4 to F9 were worked by hand.
      - The model takes VIN with the lockout's levels and delay.
      - open: ``model`` in ``signoff/pending``; the por bench prints the transistors' first
        PGOOD time (t_pgood_first_us) for that comparison
+
+Review of the signed-off macro
+------------------------------
+
+The signed-off macro was read once more as a whole: the drawn core's scripts with their DRC, LVS
+and extraction, the sequencer with its benches and flow, the model with its block runs, and
+whole-circuit runs against cases that no row held. G1 to G14 are its findings; G9 to G12 and G14
+are repaired in later steps and are marked open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The amplifier's input row put the double-weighted REF input outermost, and its buses ended
+       at different x, so the six input halves did not lie under the same metal.
+     - degrades margin
+     - Row reordered to dummy FB REF CP CP REF FB dummy, which leaves REF a fifth of its
+       quadratic-gradient offset; every bus over the row, and the mirror's buses over all five
+       of its units, run from dummy to dummy.
+     - row vout_accuracy with 10 mismatch samples on the extracted core; ``img/layout_ldo_ea.png``
+   * - G2
+     - The comparator's script searched for free columns, and columns landed over single halves of
+       the pairs; PGR coupled 3.06 fF to VREF and PGF 0.10 fF.
+     - blocks a requirement
+     - Script rewritten with hand-placed rows, tracks and columns; columns leave the pair row
+       over its dummies; gate tracks VSS, PGR, REF_HELD, PGF, VSS (5.72 and 5.63 fF to
+       REF_HELD); mirror split ABBA in halves.
+     - rows pgood_rise and pgood_fall with 10 mismatch samples on the extraction; ``img/layout_ldo_pgood.png``
+   * - G3
+     - The high-pass resistor had no tap ring, and the sign-off extraction leaves its bodies'
+       capacitance (about 61 fF to VSS and 68 fF between segments) on nodes that no terminal
+       touches.
+     - degrades margin
+     - The resistor sits in its own VSS tap ring, whose lower side is the strip between it and
+       the mirror's N-well. The dropped capacitance is listed in ``signoff/pending`` as a
+       ``tool:`` row, and ``make loop-rsil`` runs the loop at tt with each body's capacitance
+       split onto its segment's ends.
+     - ``make loop-rsil`` (``doc/compensation.md``): least margin 60.23 deg against 60.47 deg as
+       signed off, at 2 mA and tt
+   * - G4
+     - Nothing kept chip-level fill off the matched devices.
+     - degrades margin
+     - Fill-block shapes (the kit's NoMetFiller layer) over the inputs, the mirrors, the
+       comparator's pairs and the resistor; the per-layer no-fill layers disturbed the
+       extraction (``doc/failures/layout-fill-layers.md``).
+     - DRC of ``signoff/notaf_ldo_ea.toml`` and ``signoff/notaf_ldo_pgood.toml``
+   * - G5
+     - The sequencer bench passed a PGOOD that accepted a one-sample CMP pulse, and one that never
+       held GOOD.
+     - degrades margin
+     - The bench drops CMP in GOOD for one sample and for three, checks PGOOD before and at
+       every edge until it returns, pulses CMP for one sample in START, keeps the sustained
+       loss that sets FAULT, and prints its number of checks.
+     - seqbench rows logic_bench and logic_checks (at least 252); the mutations were each
+       caught on scratch copies
+   * - G6
+     - After the first confirmation PGOOD followed raw CMP, so every glitch reached the pin.
+     - degrades margin
+     - A loss of the synchronised CMP clears the confirmation; PGOOD returns only after two
+       confirmed samples and still falls with CMP at once.
+     - seqbench, row logic_bench; ``tests/test_seq.tcl``
+   * - G7
+     - The flow's timing reader passed a report with unconstrained endpoints and one without the
+       derate.
+     - degrades margin
+     - The timing script writes its warnings and the derate in force into the report; the
+       reader refuses any warning, unconstrained or unclocked endpoint and any derate but 0.95
+       early and 1.05 late.
+     - ``tests/test_flow.tcl`` (eleven refused reports); flow bench, row flow_slack
+   * - G8
+     - The routed netlist was never simulated.
+     - degrades margin
+     - The flow bench runs the sequencer bench and the reset test on its own routed netlist.
+     - flow bench, rows routed_bench, routed_reset and routed_checks (at least 126)
+   * - G9
+     - The model's wake-up comparison cannot see a poor analog model.
+     - degrades margin (chip simulation)
+     - Own rows on EN to VOUT at 50 % and 90 %, the PGOOD edge, the recovery and power-down.
+     - open, in a later step
+   * - G10
+     - The model's loop fit has no bounds, and its corner sets bind to one instance name.
+     - degrades margin (chip simulation)
+     - Bounded fit, parameter override lists printed at time 0.
+     - open, in a later step
+   * - G11
+     - The model has no current limit.
+     - degrades margin (chip simulation)
+     - Clamp at the circuit's maximum pass current.
+     - open, in a later step
+   * - G12
+     - The lockout released at 1.49 V of VIN when VREF and IBIAS rose with VIN.
+     - blocks the lockout's window in a common supply order
+     - The VREF-present detector starts from absent and VIN_OK waits for a settled reference.
+     - open, in a later step; until then the datasheet asks for VREF and IBIAS before VIN
+   * - G13
+     - VDDD lost in regulation and restored with EN, RSTN and CLK on VDDD: BIAS_EN rose without
+       the three-edge start and PGOOD rose with VOUT at 1.082 V. In the ordinary wake-up CMP rose
+       at VOUT 1.083 V.
+     - blocks PGOOD's meaning after a VDDD loss
+     - VIN_OK, the sequencer's reset, and the force into power-down are held for about 1.6 us
+       after the VDDD detector sees VDDD again. CMP rose early because the soft start draws up to 66 uA through the VREF pin's
+       10 kOhm source, so the pin sagged to 0.947 V; the comparator now holds the reference that
+       it sampled in power-down until its first rising decision, and the power-good string got a
+       1 pF speed-up capacitor and a 3 mV lower tap.
+     - vddd bench, rows vddd_pgood_early, vddd_reset_hold, vddd_start, vddd_bias_start,
+       vddd_pgood_end and vddd_peak; wake bench, row wake_cmp_rise
+   * - G14
+     - Releasing a 20 us short of VOUT at 1 mA drove VOUT to 2.92 V.
+     - blocks a safe product
+     - The current limit of the range mode, in both ranges.
+     - open, in the range mode's step
+
+Review of the modes' plan
+-------------------------
+
+The plan for the on-chip reference and the 10 mA range was reviewed by hand before either was
+built. Every finding is open until its mode is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - H1
+     - A current-mode bandgap, megohms at its output, cannot drive the soft start's 62 uA.
+     - blocks the internal mode's wake-up
+     - A unity-gain buffer into a 10 kOhm rppd, trimmed at its output.
+     - open: the on-chip reference is not built
+   * - H2
+     - In internal mode the lockout would release when the reference becomes ready, at 2.50 V.
+     - blocks the lockout's window in internal mode
+     - The lockout is held invalid until VBG is within 1 % and the comparator has decided.
+     - open: the on-chip reference is not built
+   * - H3
+     - A sense replica to ground at the pass device's length breaks the quiescent row.
+     - blocks a locked row
+     - The replica's current returns to VOUT through a sense resistor.
+     - open: the 10 mA range is not built
+   * - H4
+     - Joining the high-range segment at once drops VOUT by 95 to 250 mV.
+     - blocks the range-toggle row
+     - A gradual join from non-overlapping phases.
+     - open: the 10 mA range is not built
+   * - H5
+     - A 20 us short cannot show FAULT, and four new whole-circuit benches at five corners overrun CI.
+     - degrades the CI margin
+     - The short row checks the limit; FAULT in the sequencer bench and the model; mode rows at
+       three corners.
+     - open: the modes are not built

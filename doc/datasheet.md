@@ -44,6 +44,10 @@ ss_hot and ff_hot, and with VIN held just under 2.35 V while VREF rises over a m
 release early too (`failures/uvlo.md`). Join VSENSE to VOUT at the load, because the divider, the
 power-good string and the high-pass path all sense there.
 
+VDDD may be lost and restored at any time, with EN, RSTN and CLK on VDDD. The VDDD detector needs
+up to about 0.8 us (ss_cold) to see VDDD gone, so a dip to 0 V shorter than that can pass unseen,
+and the sequencer then keeps whatever state its registers hold.
+
 ## Operation
 
 The sequencer steps through three states.
@@ -59,6 +63,10 @@ START is entered the bias comes up within 1 us and the soft start ramps the refe
 VREF with a time constant of about 3 us. A hold keeps the divider's tap at that node until just
 before the amplifier's input pair conducts, so VOUT rises from 0 V without overshoot. The
 comparator watches the divider's power-good string and rises at 93 % of 1.2 V and falls at 87 %.
+The soft start draws up to 66 uA through the VREF pin's source, so the pin sags while VOUT ramps.
+The comparator therefore samples VREF while the bias is off and holds that value until its first
+rising decision, after which it follows the pin again, so it rises at 93 % on the wake-up ramp as
+on a slow one.
 In GOOD, PGOOD is the state register ANDed with the comparator and its synchroniser, so it falls
 with CMP at once, without a clock edge. Once a CLK edge has sampled CMP low, the confirmation is
 cleared and PGOOD stays low until CMP has been confirmed again, four edges after CMP returns, as
@@ -74,6 +82,11 @@ On a 2 us step of VIN, VIN_OK rises 0.71 to 0.99 us after VIN passes the release
 run named below). After a brown-out
 below the falling level the macro restarts with a soft start. Above 2.5 V the
 pass device carries 2 mA at every corner, so a slow VIN ramp does not set FAULT.
+
+A VDDD detector on VIN forces power-down while VDDD is absent. When VDDD returns, the sequencer's
+registers may come up in any state, so the detector holds VIN_OK, the sequencer's reset, and the
+force into power-down for about 1.6 us more. The registers are then reset whatever EN and RSTN do,
+and the macro restarts with the three-edge start and a soft start, as at wake-up.
 
 ## Figures and their source
 
