@@ -24,3 +24,13 @@ unsettled. Read from those nine logs: in each run VOUT falls steadily with load 
 loads (for example 1.2009, 1.1983, 1.1946 and 1.1915 V at tt, 3.3 V, sample 1, where the
 200 uA point took the fallback), so no figure of the row stands out as a wrong state. Which
 node defeats the stepping was not looked into.
+
+## Held reference of the comparator
+
+Once the comparator held its reference, one of 150 operating points of the dc bench failed (tt,
+3.6 V, sample 9, the second load after `alterparam`): gmin stepping, source stepping and the
+transient operating point all stopped, the last on node vref (`signoff run
+signoff/notaf_ldo.toml` on commit cbb89a5). With the hold switch open the held node has only
+1 TOhm of shunt to pull it anywhere. Node sets of 1.0 V on the held node and its filter, beside
+the comparator's other start values in benches/nodeset.inc, made all four operating points of
+that sample converge in a hand run of the same deck.

@@ -23,3 +23,8 @@ microsecond at tt, so the bench starts from an operating point in regulation.
   until the detector tripped at 1.45 us, 0.25 us after VDDD had started to return. The row now
   takes the first rise of the bias enable after the force has cleared it, in clock periods after
   VIN_OK's rise (row vddd_bias_start, 2 to 3).
+
+The force held through the wait also held the level-shifter bench's first input: its BIAS_EN
+rose at 6 us, 2 us after VDDD, and the bias latch flipped 491 ns later at ss_cold, against the
+20 ns row (`signoff run signoff/notaf_ldo.toml` on commit cbb89a5). The bench now raises BIAS_EN
+at 7.5 us, and the flip took 4.3 ns at ss_cold.
