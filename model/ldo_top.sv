@@ -62,7 +62,8 @@ module ldo_top #(
     real vrefs, vrefs_previous, vref_pin, fb, vout_previous, target_slope;
     real pass_current, loop_gain, loop_drive;
     real uvlo_timer, bias_timer, cmp_timer;
-    logic above, bias_ready, loop_on, cmp_decision, settled;
+    real vref_held;
+    logic above, bias_ready, loop_on, cmp_decision, settled, ref_tracking, bias_was_enabled;
 
     initial begin
         VOUT = 0.0;
@@ -71,6 +72,9 @@ module ldo_top #(
         vrefs = 0.0;
         vrefs_previous = 0.0;
         vref_pin = 0.0;
+        vref_held = 0.0;
+        ref_tracking = 1'b1;
+        bias_was_enabled = 1'b0;
         fb = 0.0;
         vout_previous = 0.0;
         target_slope = 0.0;
@@ -184,13 +188,26 @@ module ldo_top #(
         vrefs_previous = vrefs;
         vout_previous = VOUT;
 
+        // Hold the comparator's reference through the soft start
+        // The comparator samples the pin while the bias is off and holds it
+        // until its first rising decision, so the pin's sag does not reach it.
+        if (BIAS_EN !== 1'b1)
+            ref_tracking = 1'b1;
+        else if (!bias_was_enabled)
+            ref_tracking = 1'b0;
+        bias_was_enabled = BIAS_EN === 1'b1;
+        if (ref_tracking)
+            vref_held = vref_pin;
+
         // Decide the comparator with hysteresis, low without VIN_OK or bias
         if (!VIN_OK || !bias_ready)
             cmp_decision = 1'b0;
-        else if (VOUT > CMP_RISE_V * vref_pin / VREF_NOMINAL_V)
+        else if (VOUT > CMP_RISE_V * vref_held / VREF_NOMINAL_V)
             cmp_decision = 1'b1;
-        else if (VOUT < CMP_FALL_V * vref_pin / VREF_NOMINAL_V)
+        else if (VOUT < CMP_FALL_V * vref_held / VREF_NOMINAL_V)
             cmp_decision = 1'b0;
+        if (cmp_decision)
+            ref_tracking = 1'b1;
 
         if (!VIN_OK || !bias_ready) begin
             CMP = 1'b0;

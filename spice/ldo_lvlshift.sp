@@ -69,8 +69,8 @@ XDET_INVN DET_B DET VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XWIRE_DET_B DET_B VSS cparasitic c=3f
 
 * Wait after VDDD returns
-* The sequencer's registers come up in any state when VDDD returns, so VIN_OK, its reset, and the
-* force into power-down are held for about 1.5 us after the detector sees VDDD again. WAIT is pulled to VIN while VDDD is
+* The sequencer's registers come up in any state when VDDD returns, so VIN_OK, its reset, is held low
+* for about 1.5 us after the detector sees VDDD again. WAIT is pulled to VIN while VDDD is
 * absent and discharged by a small sink once it is back; the sink is gated by the detector, so neither
 * state draws current.
 XWAIT_SET WAIT DET_B VIN VIN sg13_hv_pmos w=0.5u l=0.5u
@@ -241,12 +241,9 @@ XHYSTERESIS_N HYSTERESIS_GATE VALID_H VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XWIRE_HYSTERESIS_GATE HYSTERESIS_GATE VSS cparasitic c=3f
 
 * Force power-down without VDDD or a valid VIN
-* The force is released only after the wait, because the registers can show their old state while
-* VDDD ramps back, before their reset takes hold; released at the detector, a stale BIAS_EN flipped
-* the bias latch at ss_cold.
-XFORCE_P1 FORCE WAIT_B VIN VIN sg13_hv_pmos w=0.3u l=100u
+XFORCE_P1 FORCE DET_B VIN VIN sg13_hv_pmos w=0.3u l=100u
 XFORCE_P2 FORCE VALID_H VIN VIN sg13_hv_pmos w=0.3u l=100u
-XFORCE_N1 FORCE WAIT_B FORCE_1 VSS sg13_hv_nmos w=1u l=0.5u
+XFORCE_N1 FORCE DET_B FORCE_1 VSS sg13_hv_nmos w=1u l=0.5u
 XFORCE_N2 FORCE_1 VALID_H VSS VSS sg13_hv_nmos w=1u l=0.5u
 * two-input NAND driving two override gates and the inverter; its long pull-ups pass a few hundred
 * nA, which keeps FORCE low in the first steps of an operating point's gmin stepping, while VALID_H

@@ -14,9 +14,7 @@ VIN_SHIFT vin_shift 0 {vdd}
 VDDD vddd 0 pwl(0 0 3u 0 4u {vddd} 16u {vddd} 56u 0)
 
 * Inputs from standard cells on VDDD
-* The first input moves 3.5 us after VDDD, because the lockout holds the force into power-down for
-* about 1.6 us after its detector sees VDDD, and the detector lags VDDD by up to 0.8 us at ss_cold.
-VBIAS_EN bias_en_drive 0 pwl(0 0 7.5u 0 7.501u {vddd} 10u {vddd} 10.001u 0 14u 0 14.001u {vddd})
+VBIAS_EN bias_en_drive 0 pwl(0 0 6u 0 6.001u {vddd} 10u {vddd} 10.001u 0 14u 0 14.001u {vddd})
 VPD pd_drive 0 pwl(0 {vddd} 8u {vddd} 8.001u 0 12u 0 12.001u {vddd} 14u {vddd} 14.001u 0)
 XBUF_BIAS_EN bias_en bias_en_drive vddd 0 sg13g2_buf_1
 XBUF_PD pd pd_drive vddd 0 sg13g2_buf_1

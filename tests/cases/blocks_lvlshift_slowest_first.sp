@@ -7,14 +7,14 @@ IDRAW vin_shift 0 pwl(0 20u 0.9u 20u 1u 0.1u 2.9u 0.3u 3u 20u 8.9u 20u 9u 2u 10u
 * Raise VDDD at 3 us, hold it at 1.2 V and let it collapse from 16 to 56 us
 VDDD vddd 0 pwl(0 0 3u 0 4u 1.2 16u 1.2 56u 0 58u 0)
 
-* Switch the inputs over 20 ns, crossing 0.6 V at 7.51, 8.01, 10.01 and 12.01 us
-VBIAS_EN bias_en 0 pwl(0 0 7.5u 0 7.52u 1.2 10u 1.2 10.02u 0 14u 0 14.02u 1.2 16u 1.2 56u 0 58u 0)
+* Switch the inputs over 20 ns, crossing 0.6 V at 6.01, 8.01, 10.01 and 12.01 us
+VBIAS_EN bias_en 0 pwl(0 0 6u 0 6.02u 1.2 10u 1.2 10.02u 0 14u 0 14.02u 1.2 16u 1.2 56u 0 58u 0)
 VPD pd 0 pwl(0 0 3u 0 4u 1.2 8u 1.2 8.02u 0 12u 0 12.02u 1.2 14u 1.2 14.02u 0 58u 0)
 
 * Flip the outputs 6.5, 2.0, 3.0, 1.0, 4.0 and 0.5 ns after their inputs
 * Each holds its off state with two bumps inside and one outside each check window,
 * and PD_H is forced high at 36 us, when VDDD is 0.6 V.
-VBIAS_EN_H bias_en_h 0 pwl(0 0 0.4u 0 0.5u 1.0 0.6u 0 1.4u 0 1.5u 0.12 1.6u 0 2.4u 0 2.5u 0.05 2.6u 0 3.1u 0 3.2u 0.8 3.3u 0 7515.5n 0 7517.5n 3.3 10010n 3.3 10012n 0 14011n 0 14013n 3.3 35999n 3.3 36001n 0 56.4u 0 56.5u 1.0 56.6u 0 57.2u 0 57.3u 0.15 57.4u 0 57.6u 0 57.7u 0.07 57.8u 0 58u 0)
+VBIAS_EN_H bias_en_h 0 pwl(0 0 0.4u 0 0.5u 1.0 0.6u 0 1.4u 0 1.5u 0.12 1.6u 0 2.4u 0 2.5u 0.05 2.6u 0 3.1u 0 3.2u 0.8 3.3u 0 6015.5n 0 6017.5n 3.3 10010n 3.3 10012n 0 14011n 0 14013n 3.3 35999n 3.3 36001n 0 56.4u 0 56.5u 1.0 56.6u 0 57.2u 0 57.3u 0.15 57.4u 0 57.6u 0 57.7u 0.07 57.8u 0 58u 0)
 VPD_H pd_h 0 pwl(0 3.3 0.4u 3.3 0.5u 2.0 0.6u 3.3 1.4u 3.3 1.5u 3.1 1.6u 3.3 2.4u 3.3 2.5u 3.25 2.6u 3.3 3.1u 3.3 3.2u 2.5 3.3u 3.3 8011n 3.3 8013n 0 12013n 0 12015n 3.3 14011n 3.3 14013n 0 35999n 0 36001n 3.3 49.9u 3.3 50u 1.0 50.1u 3.3 56.4u 3.3 56.5u 2.0 56.6u 3.3 57.2u 3.3 57.3u 3.0 57.4u 3.3 57.6u 3.3 57.7u 3.2 57.8u 3.3 58u 3.3)
 VPD_HB pd_hb 0 pwl(0 0 0.4u 0 0.5u 1.0 0.6u 0 1.4u 0 1.5u 0.2 1.6u 0 2.4u 0 2.5u 0.03 2.6u 0 3.1u 0 3.2u 0.8 3.3u 0 8012n 0 8014n 3.3 12009.5n 3.3 12011.5n 0 14011n 0 14013n 3.3 35999n 3.3 36001n 0 56.4u 0 56.5u 1.0 56.6u 0 57.2u 0 57.3u 0.25 57.4u 0 57.6u 0 57.7u 0.1 57.8u 0 58u 0)
 

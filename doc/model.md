@@ -64,8 +64,10 @@ on the edge as well as on the current. VOUT never rises above VIN. In power-down
 low, VOUT discharges with its own time constant besides the load.
 
 The comparator rises above its rising threshold and falls below its falling threshold, both
-scaled with the VREF pin, each after its delay. CMP is low while VIN_OK is low or the bias is not
-ready.
+scaled with its reference, each after its delay. Its reference is the VREF pin, sampled while
+BIAS_EN is low and held from BIAS_EN's rise until the first rising decision, as in ldo_pgood, so
+the pin's sag during the soft start does not move the first rise. CMP is low while VIN_OK is low
+or the bias is not ready.
 
 ## Parameters
 

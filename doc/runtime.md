@@ -2,7 +2,7 @@
 
 The whole-circuit benches simulate the regulator with its sequencer, and the sequencer's view sets
 most of their run time. `spice/ldo_top.sp` places the sequencer as the kit-cell netlist that
-`make seq` writes (38 cells at transistor level). `spice/ldo_top_logic.sp` has the same ports and
+`make seq` writes (37 cells at transistor level). `spice/ldo_top_logic.sp` has the same ports and
 runs the RTL in Icarus through ngspice's d_cosim instead, from `build/seq/ldo_seq.vvp`, which
 `make logic` compiles. A bench chooses the view by the file that it includes.
 
@@ -18,7 +18,13 @@ keeps the cells.
 | wake, por, and the model bench's transistor wake and power-on runs | logic |
 | pd, half with VDDD present | logic |
 | pd, half with VDDD at 0 V | kit cells |
+| vddd (VDDD lost and restored in regulation) | kit cells |
 | every other bench | none (the benches place ldo_core or a block) |
+
+The vddd bench is the one whole-circuit run of the sequencer in kit cells with a running clock.
+It must keep them, because it takes VDDD away and watches the registers come back. It starts in
+regulation (`failures/vddd-bench.md`) and runs 23 us with the wake bench's solver options, at
+three corners.
 
 ## Times at tt
 

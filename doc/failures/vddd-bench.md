@@ -14,9 +14,7 @@ microsecond at tt, so the bench starts from an operating point in regulation.
   11.5 us). The bench keeps trtol 1, as the wake bench did.
 - At ss_cold BIAS_EN crossed half of VDDD at 1.45 us, while VDDD ramped back and before the reset
   had cleared the registers, so the first version of the start figure read -1.82 clock periods.
-  BIAS_EN's rise is now taken after VIN_OK's. To keep such a stale BIAS_EN from the bias latch,
-  the force into power-down is now released at the end of the VDDD wait, not when the detector
-  sees VDDD again.
+  BIAS_EN's rise is now taken after VIN_OK's.
 - A row that took the highest bias enable on VIN from VDDD's return to VIN_OK's rise read 2.7 V at
   ss_cold. The waveform showed no new enable: at ss_cold the VDDD detector needs about 0.8 us to
   see VDDD gone, longer than the bench's 0.5 us loss, so the bias stayed on from before the loss
@@ -24,7 +22,10 @@ microsecond at tt, so the bench starts from an operating point in regulation.
   takes the first rise of the bias enable after the force has cleared it, in clock periods after
   VIN_OK's rise (row vddd_bias_start, 2 to 3).
 
-The force held through the wait also held the level-shifter bench's first input: its BIAS_EN
-rose at 6 us, 2 us after VDDD, and the bias latch flipped 491 ns later at ss_cold, against the
-20 ns row (`signoff run signoff/notaf_ldo.toml` on commit cbb89a5). The bench now raises BIAS_EN
-at 7.5 us, and the flip took 4.3 ns at ss_cold.
+Holding the force into power-down through the wait as well, so that no stale BIAS_EN could reach
+the bias latch, was tried and taken out again. It held the level-shifter bench's first input (the
+bias latch flipped 491 ns after BIAS_EN at ss_cold, against the 20 ns row), and it made one dc
+operating point of 600 settle in power-down (ss_cold, 3.3 V, sample 9, 200 uA: VOUT -0.4 mV), in
+the CI run on commit e1630cd. With the force released by the detector again, the four operating
+points of that sample converged in a hand run of its deck, and the row vddd_bias_start shows that
+no stale BIAS_EN reaches the bias latch in the bench.
