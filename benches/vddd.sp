@@ -11,7 +11,8 @@
 * Start in regulation
 * The analog blocks start from the regulating point and the sequencer's registers from GOOD
 * (scripts/seq_state.tcl), which saves the 20 us of a wake-up in cells. The logic keeps the wake
-* bench's solver options (doc/failures/logic-timestep.md).
+* bench's solver options (doc/failures/logic-timestep.md). The run ends 7.5 us into the soft start
+* that follows the restart, because from BIAS_EN on the restart is the wake bench's wake-up.
 .options itl4=50 trtol=1 abstol=1e-10 vntol=1e-5
 
 * VIN present, VDDD lost for 0.5 us with 0.5 us edges
@@ -36,19 +37,19 @@ CFAULT FAULT 0 10f
 
 .control
 save v(vin) v(vddd) v(vout) v(pgood) v(fault) v(vin_ok) v(bias_en) v(cmp) v(clk) v(xdut.bias_en_h)
-tran 20n 23u 0 20n
+tran 20n 13u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata vddd.dat v(vddd) v(vout) v(pgood) v(vin_ok) v(bias_en)
 
 * end of the run, on which every figure rests
-meas tran run_end find v(vout) at=22.9u
+meas tran run_end find v(vout) at=12.9u
 meas tran vddd_level avg v(vddd) from=0 to=0.2u
 let half = vddd_level/2
 
 * PGOOD while VOUT is below 93 % and VDDD is valid
 let early = v(pgood) * (v(vout) lt 1.116) * (v(vddd) gt 0.9*vddd_level)
-meas tran pgood_early max early from=0 to=22.9u
+meas tran pgood_early max early from=0 to=12.9u
 let pgood_early_frac = pgood_early/vddd_level + 0*run_end
 print pgood_early_frac
 
@@ -69,12 +70,6 @@ let start_cycles = (t_bias - t_ok)/1e-6 + 0*run_end
 let bias_start_cycles = (t_on - t_ok)/1e-6 + 0*run_end
 print reset_hold_us start_cycles bias_start_cycles
 
-* PGOOD back and VOUT peak after the return
-meas tran pgood_end avg v(pgood) from=22.4u to=22.9u
-meas tran peak max v(vout) from=1.7u to=22.9u
-let pgood_end_v = pgood_end + 0*run_end
-let vout_peak_v = peak + 0*run_end
-print pgood_end_v vout_peak_v
 .endc
 
 .end

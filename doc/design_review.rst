@@ -315,13 +315,14 @@ are repaired in later steps and are marked open.
        the three-edge start and PGOOD rose with VOUT at 1.082 V. In the ordinary wake-up CMP rose
        at VOUT 1.083 V.
      - blocks PGOOD's meaning after a VDDD loss
-     - VIN_OK, the sequencer's reset, and the force into power-down are held for about 1.6 us
-       after the VDDD detector sees VDDD again. CMP rose early because the soft start draws up to 66 uA through the VREF pin's
+     - VIN_OK, the sequencer's reset, is held low for about 1.6 us after the VDDD detector sees
+       VDDD again. CMP rose early because the soft start draws up to 66 uA through the VREF pin's
        10 kOhm source, so the pin sagged to 0.947 V; the comparator now holds the reference that
-       it sampled in power-down until its first rising decision, and the power-good string got a
-       1 pF speed-up capacitor and a 3 mV lower tap.
-     - vddd bench, rows vddd_pgood_early, vddd_reset_hold, vddd_start, vddd_bias_start,
-       vddd_pgood_end and vddd_peak; wake bench, row wake_cmp_rise
+       it sampled in power-down until its first rising decision, on a track shielded from PGR
+       and PGF, and the power-good tap got a 3 pF capacitor from VSENSE and sits 3 mV lower
+       (``doc/failures/pgood-early-trip.md``).
+     - vddd bench, rows vddd_pgood_early, vddd_reset_hold, vddd_start and vddd_bias_start;
+       wake bench, row wake_cmp_rise
    * - G14
      - Releasing a 20 us short of VOUT at 1 mA drove VOUT to 2.92 V.
      - blocks a safe product

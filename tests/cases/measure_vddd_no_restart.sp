@@ -10,12 +10,12 @@ VSUPPLY VIN 0 3.3
 VVIN_OK VIN_OK 0 pwl(0 1.2 0.45u 1.2 0.55u 0 3.2u 0 3.3u 1.2 23u 1.2)
 VBIAS_EN BIAS_EN 0 pwl(0 1.2 0.6u 1.2 0.7u 0 1.4u 0 1.45u 0.8 1.5u 0 23u 0)
 
-* VOUT falls, ramps from 7 us and peaks at 1.26 V, then at 1.23 V
-VDRIVE VOUT 0 pwl(0 1.2 0.8u 1.2 1u 0 7u 0 16u 1.2 16.5u 1.26 17u 1.2 18u 1.2 18.5u 1.23 19u 1.2 23u 1.2)
+* VOUT falls and ramps from 7 us
+VDRIVE VOUT 0 pwl(0 1.2 0.8u 1.2 1u 0 7u 0 16u 1.2 23u 1.2)
 
 * A full pulse while VDDD is absent, which does not count, then glitches of 0.36 and 0.24 V
 * with VOUT low and VDDD valid, and PGOOD high from 17.5 us
-VPGOOD PGOOD 0 pwl(0 1.2 0.6u 1.2 0.65u 0 0.8u 0 0.85u 1.2 1.0u 1.2 1.05u 0 10u 0 10.1u 0.36 10.2u 0 12u 0 12.1u 0.24 12.2u 0 17.5u 0 17.6u 1.2 23u 1.2)
+VPGOOD PGOOD 0 pwl(0 1.2 0.6u 1.2 0.65u 0 0.8u 0 0.85u 1.2 1.0u 1.2 1.05u 0 10u 0 10.1u 0.36 10.2u 0 11u 0 11.1u 0.24 11.2u 0 17.5u 0 17.6u 1.2 23u 1.2)
 
 * Bias enable on VIN at 3.3 V: high until the loss, bumps under half after VDDD returns, high again at 6.05 us
 .subckt holder

@@ -11,7 +11,10 @@ wakes it up, reports PGOOD and raises FAULT when regulation is lost.
 Every block is in transistors. The error amplifier with its compensation network and the
 power-good comparator are drawn, and every regulator bench simulates their extracted netlists
 at every corner. A VIN under-voltage lockout keeps the macro in power-down until VIN is valid,
-so it starts safely with EN already high and restarts after a brown-out. A real-number
+so it starts safely with EN already high and restarts after a brown-out. A VDDD detector holds
+the sequencer in reset until VDDD has been back for about 1.6 us, so it restarts cleanly after a
+loss of VDDD, and the power-good comparator holds its reference through the soft start, so it
+rises at 93 % of VOUT on the wake-up ramp. A real-number
 SystemVerilog model of the macro (`model/`, `doc/model.md`) serves chip simulation; its
 parameters come from block runs at each corner, and its wake-up is compared with the transistors.
 The sequencer has a self-checking bench around that model and a reset test in Icarus, and it is
@@ -35,42 +38,52 @@ placed and routed by the kit's stock OpenROAD flow (`doc/flow.md`).
 ## Results
 
 Figures are the worst over the five corners of the locked limits (tt; ss at 2.7 V, -40 and
-125 C; ff at 3.6 V, -40 and 125 C) from the CI run on a clean clone of commit dfeef34, started on
-2026-12-26 at 03:11 UTC, in which `signoff run` ended SIGNOFF PASS on every configuration and
-caught the four planted faults. The error amplifier
-and the comparator are their extracted layouts (Magic, capacitance only); the other blocks are
-schematics with junction areas and estimated wire loads, and the sequencer is kit cells at
-transistor level. The datasheet, `doc/datasheet.md`, gives each corner.
+125 C; ff at 3.6 V, -40 and 125 C) from the CI run on a clean clone of commit 00e0508, started on
+2026-12-26 at 12:18 UTC on six of this machine's eight cores, in which `signoff run` ended
+SIGNOFF PASS on every configuration and caught the four planted faults. The error amplifier and
+the comparator are their extracted layouts (Magic, capacitance only), and the other blocks are
+schematics with junction areas and estimated wire loads. The sequencer runs as its RTL in Icarus
+through ngspice's d_cosim in the wake, por and pd benches and in the model bench's transistor
+runs, and as kit cells at transistor level in the vddd bench and in pd's half without VDDD
+(`doc/runtime.md`). The datasheet, `doc/datasheet.md`, gives each corner.
 
 | Row | Specification | Worst figure | View |
 |---|---|---|---|
-| VOUT, 10 uA to 2 mA, 2.7 to 3.6 V, 10 mismatch samples | 1.152 to 1.248 V | 1.187 to 1.210 V (ss_hot, ff_hot) | extracted core |
-| Phase margin at 10 uA, 200 uA, 2 mA (Tian injection) | at least 45 deg | 57.3 deg (ff_cold, 10 uA) | extracted core |
-| Undershoot, 10 uA to 1 mA in 5 us | at most 100 mV | 78.4 mV (ff_hot) | extracted core |
-| Wake-up at 1 mA, EN to VOUT within 2 % and PGOOD high | at most 30 us | 18.8 us (ss_cold) | extracted core, logic in cells |
-| VIN current peak during wake-up | at most 10 mA | 1.007 mA (ff_hot) | extracted core, logic in cells |
+| VOUT, 10 uA to 2 mA, 2.7 to 3.6 V, 10 mismatch samples | 1.152 to 1.248 V | 1.184 to 1.209 V (ss_hot, ff_hot) | extracted core |
+| Phase margin at 10 uA, 200 uA, 2 mA (Tian injection) | at least 45 deg | 56.8 deg (ff_cold) | extracted core |
+| Undershoot, 10 uA to 1 mA in 5 us | at most 100 mV | 79.1 mV (ff_hot) | extracted core |
+| Wake-up at 1 mA, EN to VOUT within 2 % and PGOOD high | at most 30 us | 18.7 us (ss_cold) | extracted core, logic as RTL |
+| VIN current peak during wake-up | at most 10 mA | 1.197 mA (ff_cold) | extracted core, logic as RTL |
 | PSRR at 1 kHz, 1 mA | at least 40 dB | 57.1 dB (ss_hot) | extracted core |
 | PSRR at 10 kHz, 1 mA (stretch) | at least 40 dB | 48.6 dB (ss_cold) | extracted core |
 | Quiescent current at 10 uA and 1 mA, tt | at most 12 uA | 8.28 uA | extracted core |
-| Power-down VIN current at 125 C | at most 1 uA | 0.376 uA (ff_hot) | extracted core, logic in cells |
-| VOUT peak, VIN ramped with EN high and after a brown-out (own rows) | at most 1.32 V | 1.227 V (ff_hot, dip to 2.5 V) | extracted core, logic in cells |
-| PGOOD while VOUT is below 93 %, VIN ramp, brown-out and dip (own row) | at most 0.1 of VDDD | 0.000043 (ff_hot) | extracted core, logic in cells |
-| Wake-up, model against transistors | within 15 % | 11.0 % (ss_hot) | model and extracted core |
-| PGOOD time on a VIN ramp, model against transistors (own row) | within 15 % | 3.9 % (ff_hot) | model and extracted core |
-| Undershoot, model against transistors (own row) | within 15 % | 10.0 % (ff_hot) | model and extracted core |
+| Power-down VIN current at 125 C | at most 1 uA | 0.377 uA (ff_hot) | extracted core, logic as RTL |
+| VOUT at the comparator's first rise on the wake-up ramp (own row) | 1.104 to 1.128 V | 1.1081 to 1.1225 V (ss_cold, ff_hot) | extracted core, logic as RTL |
+| VOUT peak, VIN ramped with EN high, after a brown-out and a dip (own rows) | at most 1.32 V | 1.228 V (ff_hot), dip to 2.5 V | extracted core, logic as RTL |
+| PGOOD while VOUT is below 93 %, VIN ramp, brown-out and dip (own row) | at most 0.1 of VDDD | 9e-18 (ff_hot) | extracted core, logic as RTL |
+| VDDD lost and restored in regulation: PGOOD while VOUT is below 93 % (own row) | at most 0.1 of VDDD | 0.0004 (ss_cold) | extracted core, logic in cells |
+| Same: VIN_OK held after VDDD is back at 90 % (own row) | at least 0.2 us | 1.41 us (ff_hot) | extracted core, logic in cells |
+| Same: clock periods from VIN_OK to BIAS_EN and to the bias enable on VIN (own rows) | 2 to 3 | 2.18 to 2.44 (tt, ff_hot) | extracted core, logic in cells |
+| Wake-up, model against transistors | within 15 % | 7.4 % (ff_cold) | model and extracted core |
+| PGOOD time on a VIN ramp, model against transistors (own row) | within 15 % | 3.5 % (ff_cold) | model and extracted core |
+| Undershoot, model against transistors (own row) | within 15 % | 10.3 % (ff_hot) | model and extracted core |
 | Sequencer bench and reset test, failures and unknown outputs | 0 | 0 and 0 | RTL and kit-cell netlist in Icarus |
-| Routed sequencer, worst setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 0.128 ns (hold, fast) | routed layout |
+| Sequencer bench and reset test, checks made (own row) | at least 252 | 252 | RTL and kit-cell netlist in Icarus |
+| Same on the routed netlist: failures, unknown outputs, checks (own rows) | 0, 0, at least 126 | 0, 0, 126 | routed netlist in Icarus |
+| Routed sequencer, worst setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 0.114 ns (hold, fast) | routed layout |
 | Routed sequencer, router and antenna violations | 0 | 0 | routed layout |
 
 The drawn blocks pass their own configurations in the same run: DRC clean, LVS match, phase
-margin (ldo_ea) and wake-up time (ldo_pgood) met with the block extracted. The run took 22.4
-minutes on 8 cores, `make test` included. The core has been redrawn since that run: ldo_ea
-covers 4383.5 um2 and ldo_pgood 3195.7 um2 (`doc/datasheet.md`, section Layout).
+margin (ldo_ea) and wake-up time (ldo_pgood) met with the block extracted. ldo_ea covers 4383.5
+um2 and ldo_pgood 3195.7 um2. signoff/pending holds one open item, a `tool:` row: the sign-off
+extraction drops the capacitance of the high-pass resistor's bodies, and `make loop-rsil` stands
+in for it (`doc/compensation.md`).
 
-Since that run the whole-circuit benches (wake, por, pd with VDDD present and the model bench's
-transistor runs) simulate the sequencer's RTL in Icarus through ngspice's d_cosim instead of its
-kit cells, which cut their run time by a factor of 4 to 10. `doc/runtime.md` describes that view
-and gives each bench's figures at tt on both views and its run time.
+On a clean clone of commit 00e0508 with an empty HOME, `bash .ci/run` (setup, build, the three
+sign-off runs and `make test`) took 30.2 minutes on six cores and @@T2@@ minutes on two
+(`taskset`), the two runs side by side on the machine's eight cores. A clean clone of commit
+e1630cd, which runs the same benches, took 23.5 minutes on all eight. `doc/runtime.md` gives each
+bench's run time at tt and the views of the sequencer.
 
 ## Use
 

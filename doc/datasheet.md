@@ -90,16 +90,17 @@ and the macro restarts with the three-edge start and a soft start, as at wake-up
 
 ## Figures and their source
 
-Every figure below comes from the CI run on a clean clone of commit dfeef34, started on
-2026-12-26 at 03:11 UTC, in which `signoff run` ended SIGNOFF PASS on all three configurations.
-In the regulator's benches the error amplifier with its compensation network (ldo_ea) and the
-comparator (ldo_pgood) are their extracted layouts (Magic, capacitance only). The other blocks are
-schematics with junction areas and estimated wire loads, and the sequencer is kit cells at
-transistor level. Model figures come from the bench `model` of the same run, and the sequencer's
-figures from its benches `seqbench` and `flow`. The drawn blocks' own configurations,
-`notaf_ldo_ea` and `notaf_ldo_pgood`, add DRC, LVS and their own rows on each block alone.
-The whole-circuit benches have since moved to a view with the sequencer as logic, whose figures
-at tt are in `runtime.md` beside those of the cells.
+Every figure below comes from the CI run on a clean clone of commit 00e0508, started on
+2026-12-26 at 12:18 UTC on six of the machine's eight cores, in which `signoff run` ended SIGNOFF
+PASS on all three configurations, unless a section names another run. In the regulator's benches
+the error amplifier with its compensation network (ldo_ea) and the comparator (ldo_pgood) are
+their extracted layouts (Magic, capacitance only). The other blocks are schematics with junction
+areas and estimated wire loads. The sequencer runs as its RTL in Icarus through ngspice's d_cosim
+in the wake, por and pd benches and in the model bench's transistor runs, and as kit cells at
+transistor level in the vddd bench and in pd's half without VDDD (`runtime.md`). Model figures
+come from the bench `model` of the same run, and the sequencer's figures from its benches
+`seqbench` and `flow`. The drawn blocks' own configurations, `notaf_ldo_ea` and
+`notaf_ldo_pgood`, add DRC, LVS and their own rows on each block alone.
 
 Corners are those of the locked limits: tt at 3.3 V and 27 C; ss_cold and ss_hot at 2.7 V and
 -40 C and 125 C; ff_hot and ff_cold at 3.6 V and 125 C and -40 C. Resistor and capacitor corners
@@ -113,15 +114,15 @@ crossing corners are in `crossings.md`.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Unit |
 |---|---|---|---|---|---|---|---|
-| VOUT, 10 uA to 2 mA, both VIN ends, mismatch samples: least | at least 1.152 | 1.190 | 1.190 | 1.187 | 1.189 | 1.191 | V |
-| VOUT, same: greatest | at most 1.248 | 1.208 | 1.207 | 1.209 | 1.210 | 1.207 | V |
-| Phase margin, least of 10 uA, 200 uA and 2 mA | at least 45 | 60.1 | 62.3 | 60.9 | 64.8 | 57.3 | deg |
-| Undershoot, 10 uA to 1 mA in 5 us | at most 100 | 52.6 | 56.7 | 70.1 | 78.4 | 48.1 | mV |
-| Overshoot, 1 mA to 10 uA in 5 us (own row) | at most 120 | 67.1 | 79.8 | 87.1 | 62.7 | 55.5 | mV |
+| VOUT, 10 uA to 2 mA, both VIN ends, mismatch samples: least | at least 1.152 | 1.186 | 1.186 | 1.184 | 1.186 | 1.187 | V |
+| VOUT, same: greatest | at most 1.248 | 1.207 | 1.206 | 1.208 | 1.209 | 1.207 | V |
+| Phase margin, least of 10 uA, 200 uA and 2 mA | at least 45 | 60.5 | 62.7 | 61.2 | 65.2 | 56.8 | deg |
+| Undershoot, 10 uA to 1 mA in 5 us | at most 100 | 53.1 | 56.7 | 70.5 | 79.1 | 48.6 | mV |
+| Overshoot, 1 mA to 10 uA in 5 us (own row) | at most 120 | 67.4 | 80.1 | 87.5 | 63.0 | 55.7 | mV |
 | PSRR at 1 kHz, 1 mA | at least 40 | 67.6 | 57.9 | 57.1 | 73.7 | 74.3 | dB |
-| PSRR at 10 kHz, 1 mA (stretch) | at least 40 | 66.7 | 48.6 | 50.0 | 86.0 | 79.0 | dB |
-| VREF to VOUT gain at 10 kHz (own row) | at most 3 | 1.40 | 1.34 | 1.33 | 1.44 | 1.45 | dB |
-| Quiescent current at 10 uA and at 1 mA | at most 12 | 8.28 | | | | | uA |
+| PSRR at 10 kHz, 1 mA (stretch) | at least 40 | 66.7 | 48.6 | 50.0 | 85.8 | 78.9 | dB |
+| VREF to VOUT gain at 10 kHz (own row) | at most 3 | 1.40 | 1.34 | 1.32 | 1.44 | 1.45 | dB |
+| Quiescent current at 10 uA and at 1 mA | at most 12 | 8.28 |  |  |  |  | uA |
 
 The specification states the quiescent current at tt only.
 
@@ -129,13 +130,14 @@ The specification states the quiescent current at tt only.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Unit |
 |---|---|---|---|---|---|---|---|
-| Wake-up, EN to VOUT within 2 % and PGOOD high, 1 mA | at most 30 | 14.5 | 18.8 | 16.3 | 12.9 | 12.8 | us |
-| VIN current peak during wake-up | at most 10 | 1.007 | 1.005 | 1.006 | 1.007 | 1.007 | mA |
+| Wake-up, EN to VOUT within 2 % and PGOOD high, 1 mA | at most 30 | 14.5 | 18.7 | 16.3 | 13.5 | 13.5 | us |
+| VIN current peak during wake-up | at most 10 | 1.087 | 1.021 | 1.006 | 1.110 | 1.197 | mA |
 | VOUT at the end of the wake-up run | 1.152 to 1.248 | 1.198 | 1.197 | 1.197 | 1.198 | 1.198 | V |
 | VOUT peak during wake-up (own row) | at most 1.32 | 1.198 | 1.197 | 1.197 | 1.198 | 1.198 | V |
+| VOUT at the comparator's first rise on the wake-up ramp (own row) | 1.104 to 1.128 | 1.1150 | 1.1081 | 1.1120 | 1.1225 | 1.1186 | V |
 | Soft-start time constant after power-down, ldo_ref schematic with the extracted ldo_ea (own row) | 2 to 4.5 | 3.04 | 3.44 | 3.50 | 2.67 | 2.63 | us |
-| Power-down VIN current, 125 C | at most 1 | 0.294 | 0.228 | 0.228 | 0.376 | 0.376 | uA |
-| Power-down VIN current with VDDD at 0 V, 125 C (own row) | at most 1 | 0.278 | 0.221 | 0.221 | 0.355 | 0.355 | uA |
+| Power-down VIN current, 125 C | at most 1 | 0.294 | 0.229 | 0.229 | 0.377 | 0.377 | uA |
+| Power-down VIN current with VDDD at 0 V, 125 C (own row) | at most 1 | 0.279 | 0.223 | 0.223 | 0.356 | 0.356 | uA |
 | VOUT 15 to 20 us into power-down from 1.2 V, 125 C (own row) | at most 60 | 0.015 | 0.060 | 0.060 | 0.027 | 0.027 | mV |
 
 Most of the power-down current is the lockout, which must watch VIN in power-down too.
@@ -150,19 +152,37 @@ edges.
 |---|---|---|---|---|---|---|---|
 | VOUT peak on power-on (own row) | at most 1.32 | 1.197 | 1.190 | 1.192 | 1.198 | 1.198 | V |
 | VOUT peak after the brown-out (own row) | at most 1.32 | 1.197 | 1.190 | 1.193 | 1.198 | 1.198 | V |
-| VOUT peak after the dip to 2.5 V (own row) | at most 1.32 | 1.220 | 1.203 | 1.205 | 1.227 | 1.223 | V |
-| PGOOD while VOUT is below 93 %, share of VDDD (own row) | at most 0.1 | 0.000003 | 0.000002 | 0.000003 | 0.000043 | 0.000003 | |
-| PGOOD before the dip and at the end (own rows) | at least 0.6 | 1.2 | 1.08 | 1.08 | 1.32 | 1.32 | V |
-| FAULT, highest over the run (own row) | at most 0.1 | 0.0006 | 0.0005 | 0.0005 | 0.0008 | 0.0007 | V |
+| VOUT peak after the dip to 2.5 V (own row) | at most 1.32 | 1.220 | 1.203 | 1.205 | 1.228 | 1.223 | V |
+| PGOOD while VOUT is below 93 %, share of VDDD (own row) | at most 0.1 | 6e-52 | 1e-73 | 5e-67 | 9e-18 | 1e-46 |  |
+| PGOOD before the dip and at the end (own rows) | at least 0.6 | 1.20 | 1.08 | 1.08 | 1.32 | 1.32 | V |
+| FAULT, highest over the run (own row) | at most 0.1 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | V |
 
 PGOOD first rises 25.5 to 37.5 us after VIN starts (model bench, transistor runs), so the
 brown-out at 42 us starts from regulation. In the brown-out VIN falls at 0.9 to 1.8 V/us, and
 VIN_OK, with PGOOD, falls 0.12 to 0.26 us after VIN passes 2.39 V (read from the por waveforms of
-the CI run on commit a48e43f, which has these circuits, extracted core). The sequencer's reset
+the CI run on commit a48e43f, extracted core; the lockout has gained only the VDDD wait since, which
+is idle while VDDD is present). The sequencer's reset
 then powers the regulator down, and VOUT passes 93 % 2 to 14 ns after PGOOD has fallen; PGOOD leads because the
 same reset drives both. Because the lockout's mirror current drops with VIN's slope, it trips
 early on a steep fall, by hand from about 2 V/us at tt. A dip from 3.6 to 2.5 V in 1 us does not
 trip it.
+
+## VDDD lost and restored
+
+The vddd bench starts in regulation at 1 mA, with the sequencer in kit cells and EN, RSTN and CLK
+driven from VDDD. VDDD falls to 0 V in 0.5 us, stays away for 0.5 us and returns in 0.5 us. The
+detector forces power-down, VIN_OK holds the registers in reset until VDDD has been back for about
+1.6 us, and the macro then restarts as from EN. The bench ends 7.5 us into the soft start that
+follows, because from BIAS_EN on the restart is the wake-up of the wake bench. It runs at the
+three corners named in its rows (the slowest logic and the detector's highest trip at ss_cold, its lowest trip and the most
+leakage at ff_hot).
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Unit |
+|---|---|---|---|---|---|---|---|
+| PGOOD while VOUT is below 93 % and VDDD is valid, share of VDDD (own row) | at most 0.1 | 3e-06 | 0.0004 |  | 2e-05 |  |  |
+| VIN_OK held low after VDDD is back at 90 % (own row) | at least 0.2 | 1.67 | 1.63 |  | 1.41 |  | us |
+| Clock periods from VIN_OK to BIAS_EN (own row) | 2 to 3 | 2.18 | 2.23 |  | 2.44 |  |  |
+| Clock periods from VIN_OK to the bias enable on VIN (own row) | 2 to 3 | 2.18 | 2.23 |  | 2.44 |  |  |
 
 ## Blocks (own rows)
 
@@ -172,25 +192,25 @@ benches of those blocks' schematics.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Unit |
 |---|---|---|---|---|---|---|---|
-| VOUT at which CMP rises (93 %), nominal | 1.104 to 1.128 | 1.1205 | 1.1203 | 1.1199 | 1.1202 | 1.1205 | V |
-| Same, 10 mismatch samples at tt | 1.104 to 1.128 | 1.116 to 1.127 | | | | | V |
-| VOUT at which CMP falls (87 %), nominal | 1.032 to 1.056 | 1.0409 | 1.0407 | 1.0399 | 1.0408 | 1.0419 | V |
-| Same, 10 mismatch samples at tt | 1.032 to 1.056 | 1.033 to 1.044 | | | | | V |
-| CMP fall after 20 mV of overdrive | at most 1 | 0.48 | 0.39 | 0.48 | 0.58 | 0.46 | us |
-| CMP edges on a slow ramp through both thresholds | exactly 2 | 2 | 2 | 2 | 2 | 2 | |
-| CMP with the bias off | at most 100 | 0.000013 | 0.0000016 | 0.000039 | 0.00017 | 0.000026 | mV |
-| CMP with VIN_OK low, bias on, VOUT at 1.2 V | at most 100 | 0.0052 | 0.0051 | 0.0150 | 0.0081 | 0.0022 | mV |
+| VOUT at which CMP rises (93 %), nominal | 1.104 to 1.128 | 1.1168 | 1.1157 | 1.1162 | 1.1173 | 1.1170 | V |
+| Same, 10 mismatch samples at tt | 1.104 to 1.128 | 1.108 to 1.126 |  |  |  |  | V |
+| VOUT at which CMP falls (87 %), nominal | 1.032 to 1.056 | 1.0404 | 1.0407 | 1.0394 | 1.0398 | 1.0414 | V |
+| Same, 10 mismatch samples at tt | 1.032 to 1.056 | 1.034 to 1.046 |  |  |  |  | V |
+| CMP fall after 20 mV of overdrive | at most 1 | 0.68 | 0.55 | 0.68 | 0.82 | 0.64 | us |
+| CMP edges on a slow ramp through both thresholds | exactly 2 | 2 | 2 | 2 | 2 | 2 |  |
+| CMP with the bias off | at most 100 | 1.3e-05 | 1.6e-06 | 3.9e-05 | 0.00017 | 2.6e-05 | mV |
+| CMP with VIN_OK low, bias on, VOUT at 1.2 V | at most 100 | 0.0037 | 0.0034 | 0.011 | 0.0059 | 0.0015 | mV |
 | Bias: tail units within 2 % after enable | at most 1 | 0.66 | 0.85 | 0.73 | 0.47 | 0.56 | us |
 | Bias: least VDS margin of the cascoded outputs | at least 100 | 412 | 670 | 343 | 143 | 384 | mV |
 | Slowest level-shifter edge | at most 20 | 3.6 | 4.3 | 6.8 | 3.9 | 2.3 | ns |
 | Lockout release, nominal | 2.5 to 2.65 | 2.569 | 2.569 | 2.570 | 2.569 | 2.568 | V |
-| Same, 10 mismatch samples at tt | 2.5 to 2.65 | 2.550 to 2.587 | | | | | V |
+| Same, 10 mismatch samples at tt | 2.5 to 2.65 | 2.545 to 2.574 |  |  |  |  | V |
 | Lockout fall, nominal | 2.35 to 2.45 | 2.395 | 2.395 | 2.397 | 2.397 | 2.394 | V |
-| Same, 10 mismatch samples at tt | 2.35 to 2.45 | 2.378 to 2.411 | | | | | V |
-| VIN_OK low while VIN is under 2.35 V, VDDD first | at most 100 | 0.0001 | 0.000006 | 0.0009 | 0.024 | 0.0001 | mV |
-| VIN_OK low with VREF at 0 V | at most 100 | 0.0001 | 0.000006 | 0.0009 | 0.024 | 0.0001 | mV |
+| Same, 10 mismatch samples at tt | 2.35 to 2.45 | 2.371 to 2.400 |  |  |  |  | V |
+| VIN_OK low while VIN is under 2.35 V, VDDD first | at most 100 | 0.0001 | 6e-06 | 0.00092 | 0.024 | 0.00012 | mV |
+| VIN_OK low with VREF at 0 V | at most 100 | 0.0001 | 6e-06 | 0.00092 | 0.024 | 0.00012 | mV |
 | Divider hold margin, nominal | at least 30 | 95.9 | 73.9 | 135.8 | 134.1 | 72.0 | mV |
-| Same, 10 mismatch samples at tt | at least 30 | 94.1 to 98.3 | | | | | mV |
+| Same, 10 mismatch samples at tt | at least 30 | 93.6 to 98.6 |  |  |  |  | mV |
 | Hold switch's gate with VREFS at 1.0 V | at most 300 | 0.028 | 0.033 | 0.037 | 0.028 | 0.022 | mV |
 
 ## Real-number model
@@ -204,12 +224,12 @@ load ramps on the regulator held in regulation, comparator), never from the runs
 
 | Figure (transistors / model, error) | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| Wake-up at 1 mA, as in the wake bench (us) | | 14.52 / 13.50 | 18.74 / 18.50 | 16.29 / 14.50 | 12.86 / 11.50 | 12.85 / 13.88 |
-| Wake-up error | at most 15 % | 7.0 % | 1.3 % | 11.0 % | 10.6 % | 8.1 % |
-| PGOOD after the start of a 20 us VIN ramp with EN high (us) | | 29.50 / 29.50 | 37.51 / 37.50 | 33.50 / 34.50 | 25.50 / 26.50 | 27.50 / 27.50 |
-| PGOOD time error (own row) | at most 15 % | 0.03 % | 0.02 % | 3.0 % | 3.9 % | 0.03 % |
-| Undershoot, 10 uA to 1 mA in 5 us (mV) | | 52.6 / 50.0 | 56.7 / 53.1 | 70.1 / 65.0 | 78.4 / 70.5 | 48.1 / 46.3 |
-| Undershoot error (own row) | at most 15 % | 4.9 % | 6.4 % | 7.3 % | 10.0 % | 3.6 % |
+| Wake-up at 1 mA, as in the wake bench (us) |  | 14.52 / 14.59 | 18.73 / 18.50 | 16.28 / 15.50 | 13.50 / 13.50 | 13.50 / 14.50 |
+| Wake-up error | at most 15 % | 0.5 % | 1.2 % | 4.8 % | 0.01 % | 7.4 % |
+| PGOOD after the start of a 20 us VIN ramp with EN high (us) |  | 30.50 / 30.50 | 36.50 / 37.50 | 35.50 / 35.50 | 28.50 / 28.50 | 28.50 / 29.50 |
+| PGOOD time error (own row) | at most 15 % | 0.03 % | 2.7 % | 0.02 % | 0.03 % | 3.5 % |
+| Undershoot, 10 uA to 1 mA in 5 us (mV) |  | 53.1 / 52.2 | 56.7 / 53.1 | 70.5 / 65.3 | 79.1 / 71.0 | 48.6 / 47.9 |
+| Undershoot error (own row) | at most 15 % | 1.7 % | 6.4 % | 7.5 % | 10.3 % | 1.5 % |
 
 The model's figures come from the model in Icarus, the others from transistors with the
 extracted core. The transistor runs in this table are the model bench's own: the wake bench's
@@ -261,7 +281,7 @@ run either.
 | Block | Area | Wiring capacitance | Checks |
 |---|---|---|---|
 | ldo_ea with R_HP and C_HP | 4383.5 um2 (83.75 by 52.34 um) | 249 fF | DRC clean, LVS match |
-| ldo_pgood with its held reference | 3195.7 um2 (54.90 by 58.21 um) | 219 fF | DRC clean, LVS match |
+| ldo_pgood with its held reference | 3195.7 um2 (54.90 by 58.21 um) | 235 fF | DRC clean, LVS match |
 
 The three inputs of ldo_ea lie in one common-centroid row, dummy FB REF CP CP REF FB dummy. REF
 reaches GATE with twice the weight of FB or CP, so it takes the middle places. Under a
@@ -274,8 +294,10 @@ from dummy to dummy. The high-pass resistor has a p+ tap ring of its own, whose 
 between it and the mirror's N-well.
 
 In ldo_pgood the two pairs are cross-coupled in one row with dummies. PGR and PGF run on
-tracks with the same neighbours (VSS, then REF_HELD between them), and couple 5.72 fF and
-5.63 fF to REF_HELD in the extraction. The columns that leave the pair row lie over its dummies.
+tracks with the same neighbours, VSS on both sides, and the held reference REF_HELD runs below
+them beyond another VSS track, so PGR and PGF couple only 0.23 and 0.21 fF to it in the
+extraction. A track beside them raised the held reference by about 11 mV as they ramped at
+wake-up (`failures/pgood-early-trip.md`). The columns that leave the pair row lie over its dummies.
 The mirror is split into halves drawn diode, output, output, diode. The hold capacitor lies
 over the tail, the pairs and the mirror, centred on the pairs, with its VSS bottom plate
 between them and REF_HELD, and it and the filter resistor are kept away from the latch.
@@ -283,8 +305,8 @@ between them and REF_HELD, and it and the filter resistor are kept away from the
 Substrate ties ring every NMOS group and each PMOS well is tied to its source rail. The
 comparator's VDDD devices have a well of their own. Metal fill is blocked over the matched
 devices and the resistors with the kit's NoMetFiller layer, and Activ and GatPoly fill cannot
-fit inside the rings. The areas, wiring capacitances and checks come from `signoff run` of
-`signoff/notaf_ldo_ea.toml` and `signoff/notaf_ldo_pgood.toml` on commit 9f92d16.
+fit inside the rings. The areas, wiring capacitances (the sum of the extracted wiring
+capacitors) and checks come from the CI run on commit 00e0508 named above.
 
 ![ldo_ea](img/layout_ldo_ea.png)
 
@@ -299,6 +321,9 @@ clone, from the tt runs of its signoff run, with the extracted core; the step be
 run once more there to write its waveform.
 
 ![Wake-up](img/wake_tt.png)
+
+The VIN current in the wake-up curve has a short spike of about 0.1 mA near 16 us, where the
+comparator first rises, besides the bias's kick at enable near 7.5 us.
 
 ![Load step](img/step_tt.png)
 

@@ -23,7 +23,7 @@ keeps the cells.
 
 The vddd bench is the one whole-circuit run of the sequencer in kit cells with a running clock.
 It must keep them, because it takes VDDD away and watches the registers come back. It starts in
-regulation (`failures/vddd-bench.md`) and runs 23 us with the wake bench's solver options, at
+regulation (`failures/vddd-bench.md`) and runs 13 us with the wake bench's solver options, at
 three corners.
 
 ## Times at tt
@@ -54,8 +54,18 @@ and ldo_pgood as their extracted layouts and the other blocks as schematics.
 | notaf_ldo | softstart | 30 | extracted ldo_ea, other blocks schematic | | 8 s |
 | notaf_ldo | seqbench | 30 | RTL and cell netlist in Icarus | | 4 s |
 | notaf_ldo | flow | 20 | OpenROAD flow | | 118 s |
+| notaf_ldo | vddd | 12 | extracted core, sequencer in kit cells | | 203 s |
 | notaf_ldo_ea | loop (each of three loads) | 30 | extracted ldo_ea, other blocks schematic | | 8 to 9 s |
 | notaf_ldo_pgood | wake | 10 | extracted ldo_pgood, other blocks schematic, sequencer as logic | | 46 s |
+
+The vddd bench first ran 23 us, up to PGOOD's return after the restart. In the eight-core CI run
+named below, with eight runs at a time, that took 313 s at tt, 343 s at ss_cold and 284 s at
+ff_hot with the extracted core (from the times of its run folders' files), and 349 s alone at tt
+(`signoff sim`, pinned to one core, on commit 00e0508), over the 4 minutes that a whole-circuit
+bench may take. It now ends 7.5 us into the soft start that follows the restart, at 13 us, since
+from BIAS_EN on the restart is the wake bench's wake-up. That run took 203 s alone at tt, pinned
+to one core, on the commit that carries this table. It is the longest bench, because the sequencer's cells
+cost about 25 ms of CPU a time step against 5 ms for the analog blocks alone.
 
 The wake and por times before the change come from running ngspice by hand on the decks that
 `signoff sim` had written (`run.sp` in the run folder), side by side, after the two `signoff sim`
@@ -128,10 +138,10 @@ the logic view. The por run and the model bench's runs keep their length and ste
 
 ## Whole configurations
 
-`signoff run signoff/notaf_ldo_pgood.toml` (DRC, LVS, the wake bench at three corners and the
-layout fault) ended SIGNOFF PASS in 67 s, and `signoff run signoff/notaf_ldo_ea.toml` in 18 s, on
-the commits that carry this table. The main configuration was not run whole. Summed from the
-times above, one run of every bench of `signoff/notaf_ldo.toml` at its five corners, with the
-mismatch samples at tt and the faults, comes to about 90 minutes of one core, against about 270
-before (an estimate, not a measured run). On two cores of this machine that is about 45 minutes
-of CI.
+`bash .ci/run` on a clean clone of commit 00e0508 with an empty HOME (setup, build, `signoff run`
+of the three configurations and `make test`) took 30.2 minutes on six cores (`taskset -c 2-7`),
+while a second clean clone ran the same on the other two cores (`taskset -c 0,1`), which took
+@@T2@@ minutes. An earlier clean clone on all eight cores, commit e1630cd, ran the same benches
+in 23.5 minutes (it failed on two rows mended since, without changing what runs). In the
+six-core run `signoff run signoff/notaf_ldo.toml` spent 1495 s in its benches and 18 s in the
+faults.

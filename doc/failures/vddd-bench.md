@@ -29,3 +29,9 @@ operating point of 600 settle in power-down (ss_cold, 3.3 V, sample 9, 200 uA: V
 the CI run on commit e1630cd. With the force released by the detector again, the four operating
 points of that sample converged in a hand run of its deck, and the row vddd_bias_start shows that
 no stale BIAS_EN reaches the bias latch in the bench.
+
+The bench first ran 23 us, to PGOOD's return after the restart, and took 349 s alone at tt on
+commit 00e0508, over the 4 minutes allowed a whole-circuit bench. It now ends at 13 us, 7.5 us
+into the soft start that follows the restart: from BIAS_EN on, the restart is the wake-up that the
+wake bench holds to its rows, and the window still covers the 8 us after VDDD's return in which
+PGOOD had risen early before the reset was held.
