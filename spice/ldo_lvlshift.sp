@@ -71,7 +71,7 @@ XWIRE_DET_B DET_B VSS cparasitic c=3f
 * Wait after VDDD returns
 * The sequencer's registers come up in any state when VDDD returns, so VIN_OK, its reset, is held low
 * for about 1.5 us after the detector sees VDDD again. WAIT is pulled to VIN while VDDD is
-* absent and discharged by a small sink once it is back; the sink is gated by the detector, so neither
+* absent and discharged by a small sink once it is back. The sink is gated by the detector, so neither
 * state draws current.
 XWAIT_SET WAIT DET_B VIN VIN sg13_hv_pmos w=0.5u l=0.5u
 XWAIT_SINK WAIT IBIAS WAIT_1 VSS sg13_hv_nmos w=0.5u l=8u

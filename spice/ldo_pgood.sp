@@ -31,7 +31,7 @@ XHOLD_FILTER VREF REF_FILTER VSS rhigh w=0.5u l=74u b=0
 XHOLD_SWITCH REF_FILTER TRACK REF_HELD VSS sg13_hv_nmos w=0.5u l=0.5u
 * at least 1.3 V of gate drive with the source at 1 V; under 1 mV of charge on opening
 XHOLD_CAP REF_HELD VSS cap_cmim w=25.8u l=25.8u
-* 1 pF: tens of fA of leakage move it by well under 1 mV over the wake-up
+* 1 pF: the pairs' gates pull it 4 to 10 mV down as the bias starts, which the tap's 3 pF lead allows for
 
 * Remember the first rising decision
 * A NOR latch is set by OUT_HB and cleared while the bias is off. TRACK is low only with the bias on

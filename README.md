@@ -80,9 +80,10 @@ extraction drops the capacitance of the high-pass resistor's bodies, and `make l
 in for it (`doc/compensation.md`).
 
 On a clean clone of commit 00e0508 with an empty HOME, `bash .ci/run` (setup, build, the three
-sign-off runs and `make test`) took 30.2 minutes on six cores and @@T2@@ minutes on two
+sign-off runs and `make test`) took 30.2 minutes on six cores and 74.7 minutes on two
 (`taskset`), the two runs side by side on the machine's eight cores. A clean clone of commit
-e1630cd, which runs the same benches, took 23.5 minutes on all eight. `doc/runtime.md` gives each
+e1630cd, which runs the same benches, took 23.5 minutes on all eight, and one of commit 983b0ea,
+whose vddd bench is shorter, 30.3 minutes on six cores beside the two-core run. `doc/runtime.md` gives each
 bench's run time at tt and the views of the sequencer.
 
 ## Use

@@ -141,7 +141,9 @@ the logic view. The por run and the model bench's runs keep their length and ste
 `bash .ci/run` on a clean clone of commit 00e0508 with an empty HOME (setup, build, `signoff run`
 of the three configurations and `make test`) took 30.2 minutes on six cores (`taskset -c 2-7`),
 while a second clean clone ran the same on the other two cores (`taskset -c 0,1`), which took
-@@T2@@ minutes. An earlier clean clone on all eight cores, commit e1630cd, ran the same benches
-in 23.5 minutes (it failed on two rows mended since, without changing what runs). In the
+74.7 minutes. An earlier clean clone on all eight cores, commit e1630cd, ran the same benches
+in 23.5 minutes (it failed on two rows mended since, without changing what runs). A clean clone
+of commit 983b0ea, with the vddd bench cut to 13 us, took 30.3 minutes on six cores, again beside
+the two-core run. In the
 six-core run `signoff run signoff/notaf_ldo.toml` spent 1495 s in its benches and 18 s in the
 faults.
