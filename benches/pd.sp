@@ -30,11 +30,22 @@ CFAULT FAULT 0 10f
 * The logic view drives its outputs at the corner's VDDD level whatever its VDDD pin does, so
 * this half keeps the cells, whose unpowered outputs and leakage are what the row judges.
 VINB VINB 0 {vdd}
+
+* reference and bias sources of this half, as the fixture's
+VREFSRCB REFSRCB 0 1.0
+RREFSRCB REFSRCB VREFB 10k
+CREFSRCB VREFB 0 1p
+IBIASSRCB 0 IBIASB 500n
+RBIASSRCB IBIASB 0 20meg
+CBIASSRCB IBIASB 0 1p
+
+* VDDD and the logic inputs held low
 RDDDB VDDDB 0 1k
 RCLKB CLKB 0 1k
 RRSTNB RSTNB 0 1k
 RENB ENB 0 1k
-XCOREB VINB 0 VDDDB VREF IBIAS BIAS_ENB PDB VOUTB VSENSEB CMPB VIN_OKB ldo_core
+
+XCOREB VINB 0 VDDDB VREFB IBIASB BIAS_ENB PDB VOUTB VSENSEB CMPB VIN_OKB ldo_core
 XSEQB CLKB ENB RSTNB VIN_OKB CMPB BIAS_ENB PDB PGOODB FAULTB VDDDB 0 ldo_seq
 RSENSEB VOUTB VSENSEB 1
 XCLB VOUTB 0 cap_cmim w=365.2u l=365.2u

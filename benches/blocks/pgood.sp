@@ -15,14 +15,18 @@ VIN vin 0 {vdd}
 VIN_PGOOD vin_pgood 0 {vdd}
 VDDD vddd 0 {vddd}
 
-* Reference through its source impedance
+* Reference through its source impedance, one for each comparator
 VREF vref_source 0 1.0
 RREF vref_source vref 10k
+VREF_STEP vref_step_source 0 1.0
+RREF_STEP vref_step_source vref_step 10k
 
 * Bias, one block for each comparator, with the error amplifier's diode and tail and the
 * divider hold on the other lines
 VEN en_source 0 pwl(0 0 5u 0 5.005u {vdd})
 REN en_source bias_en_h 1k
+VEN_STEP en_step_source 0 pwl(0 0 5u 0 5.005u {vdd})
+REN_STEP en_step_source bias_en_h_step 1k
 VDRAIN drain 0 0.5
 VHOLD hold 0 0.1
 IBIAS 0 ibias 500n
@@ -34,7 +38,7 @@ XEA_TAIL drain ib_ea 0 0 sg13_hv_nmos w=2u l=4u m=12
 IBIAS_STEP 0 ibias_step 500n
 RSHUNT_STEP ibias_step 0 20meg
 CSOURCE_STEP ibias_step 0 1p
-XBIAS_STEP ibias_step bias_en_h ib_ea_step ib_pg_step hold vin 0 ldo_bias
+XBIAS_STEP ibias_step bias_en_h_step ib_ea_step ib_pg_step hold vin 0 ldo_bias
 XEA_DIODE_STEP ib_ea_step ib_ea_step 0 0 sg13_hv_nmos w=2u l=4u
 XEA_TAIL_STEP drain ib_ea_step 0 0 sg13_hv_nmos w=2u l=4u m=12
 
@@ -66,7 +70,7 @@ RSTEP_PGR step_pgr pgr_step 1meg
 RSTEP_PGF step_pgf pgf_step 1meg
 XWIRE_PGR_STEP pgr_step 0 cparasitic c=10f
 XWIRE_PGF_STEP pgf_step 0 cparasitic c=10f
-XPGOOD_STEP pgr_step pgf_step vref ib_pg_step bias_en_h vddd cmp_step vin vddd 0 ldo_pgood
+XPGOOD_STEP pgr_step pgf_step vref_step ib_pg_step bias_en_h_step vddd cmp_step vin vddd 0 ldo_pgood
 XLOADP_STEP cmp_step_b cmp_step vddd vddd sg13_lv_pmos w=0.3u l=0.13u
 XLOADN_STEP cmp_step_b cmp_step 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XWIRE_CMP_STEP cmp_step 0 cparasitic c=10f

@@ -45,8 +45,8 @@ XWIRE_PD pd 0 cparasitic c=10f
 
 * Devices under test
 XUVLO bias_en pd bias_en_h pd_h pd_hb vin_ok vref ibias vin vddd_uvlo 0 ldo_lvlshift
-XUVLO_NOREF bias_en pd bias_en_h_noref pd_h_noref pd_hb_noref vin_ok_noref vref_noref ibias vin_noref
-+ vddd 0 ldo_lvlshift
+XUVLO_NOREF bias_en_noref pd_noref bias_en_h_noref pd_h_noref pd_hb_noref vin_ok_noref vref_noref
++ ibias_noref vin_noref vddd 0 ldo_lvlshift
 
 * Loads: the sequencer's input and the comparator's VIN_OK inverter
 XSEQ_INPUT vin_ok_seq vin_ok vddd 0 sg13g2_inv_1
@@ -58,6 +58,17 @@ XWIRE_VIN_OK_NOREF vin_ok_noref 0 cparasitic c=20f
 XWIRE_BIAS_EN_H bias_en_h 0 cparasitic c=20f
 XWIRE_PD_H pd_h 0 cparasitic c=120f
 XWIRE_PD_HB pd_hb 0 cparasitic c=120f
+
+* IBIAS pin and inputs of the lockout without VREF, as the first one's
+* These come last, so that the devices above keep their mismatch draws of the fixed seed.
+IBIAS_NOREF 0 ibias_noref 500n
+RSHUNT_NOREF ibias_noref 0 20meg
+CSOURCE_NOREF ibias_noref 0 1p
+XDIODE_NOREF ibias_noref ibias_noref 0 0 sg13_hv_nmos w=2u l=4u
+RBIAS_EN_NOREF bias_en_drive bias_en_noref 1k
+RPD_NOREF pd_drive pd_noref 1k
+XWIRE_BIAS_EN_NOREF bias_en_noref 0 cparasitic c=10f
+XWIRE_PD_NOREF pd_noref 0 cparasitic c=10f
 
 .control
 save v(vin) v(vddd) v(vin_ok) v(vin_ok_noref) v(bias_en_h) v(pd_h) v(pd_hb) i(VIN) i(VDDD_UVLO) i(VIN_NOREF)

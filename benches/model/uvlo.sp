@@ -12,10 +12,13 @@ VIN vin 0 pwl(0 2.3 32u 2.62 35u {vdd} 38u {vdd} {38u + (vdd - 2.2)*10u} 2.2 {40
 + {41.5u + (vdd - 2.2)*10u} {vdd} 60u {vdd} 61u 2.0 63u 2.0)
 VDDD vddd 0 {vddd}
 
-* reference and bias pin as the regulator benches drive them
+* reference and bias pin as the regulator benches drive them, one for each lockout
 VREF vref_source 0 1.0
 RREF vref_source vref 10k
 CREF vref 0 1p
+VREF_RAMP vref_ramp_source 0 1.0
+RREF_RAMP vref_ramp_source vref_ramp 10k
+CREF_RAMP vref_ramp 0 1p
 IBIAS 0 ibias 500n
 RSHUNT ibias 0 20meg
 CSOURCE ibias 0 1p
@@ -32,10 +35,14 @@ RBIAS_EN bias_en_drive bias_en 1k
 RPD pd_drive pd 1k
 XWIRE_BIAS_EN bias_en 0 cparasitic c=10f
 XWIRE_PD pd 0 cparasitic c=10f
+RBIAS_EN_RAMP bias_en_drive bias_en_ramp 1k
+RPD_RAMP pd_drive pd_ramp 1k
+XWIRE_BIAS_EN_RAMP bias_en_ramp 0 cparasitic c=10f
+XWIRE_PD_RAMP pd_ramp 0 cparasitic c=10f
 
 XDUT bias_en pd bias_en_h pd_h pd_hb vin_ok vref ibias vin vddd 0 ldo_lvlshift
-XRAMP bias_en pd bias_en_h_ramp pd_h_ramp pd_hb_ramp vin_ok_ramp vref ibias_ramp vin_ramp vddd 0
-+ ldo_lvlshift
+XRAMP bias_en_ramp pd_ramp bias_en_h_ramp pd_h_ramp pd_hb_ramp vin_ok_ramp vref_ramp ibias_ramp vin_ramp
++ vddd 0 ldo_lvlshift
 
 * loads: the comparator's VIN_OK inverter and the wires
 XCMP_INPUTP vin_ok_cmp vin_ok vddd vddd sg13_hv_pmos w=1u l=0.5u
