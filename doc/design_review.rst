@@ -370,3 +370,30 @@ built. Every finding is open until its mode is built.
      - The short row checks the limit; FAULT in the sequencer bench and the model; mode rows at
        three corners.
      - open: the modes are not built
+
+Review of the datasheet's figures
+---------------------------------
+
+The datasheet's figures and conditions were read against the benches that make them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The pd bench fed two macros from one IBIAS source, so the power-down currents read a
+       third low.
+     - degrades margin
+     - Each instance has its own VREF, IBIAS and input sources.
+     - pd bench, rows powerdown_current and powerdown_no_vddd
+   * - D2
+     - The datasheet omitted the resistive load behind the phase margin (a constant 2 mA load
+       gives under 45 deg at ss and 125 C) and the overshoot after an overload.
+     - degrades margin
+     - Both are stated in the datasheet.
+     - datasheet; G14

@@ -38,8 +38,8 @@ placed and routed by the kit's stock OpenROAD flow (`doc/flow.md`).
 ## Results
 
 Figures are the worst over the five corners of the locked limits (tt; ss at 2.7 V, -40 and
-125 C; ff at 3.6 V, -40 and 125 C) from the CI run on a clean clone of commit 00e0508, started on
-2026-12-26 at 12:18 UTC on six of this machine's eight cores, in which `signoff run` ended
+125 C; ff at 3.6 V, -40 and 125 C) from the CI run on a clean clone of commit 7673792, started on
+2026-12-26 at 21:06 UTC on six of this machine's eight cores, in which `signoff run` ended
 SIGNOFF PASS on every configuration and caught the four planted faults. The error amplifier and
 the comparator are their extracted layouts (Magic, capacitance only), and the other blocks are
 schematics with junction areas and estimated wire loads. The sequencer runs as its RTL in Icarus
@@ -50,18 +50,18 @@ runs, and as kit cells at transistor level in the vddd bench and in pd's half wi
 | Row | Specification | Worst figure | View |
 |---|---|---|---|
 | VOUT, 10 uA to 2 mA, 2.7 to 3.6 V, 10 mismatch samples | 1.152 to 1.248 V | 1.184 to 1.209 V (ss_hot, ff_hot) | extracted core |
-| Phase margin at 10 uA, 200 uA, 2 mA (Tian injection) | at least 45 deg | 56.8 deg (ff_cold) | extracted core |
+| Phase margin at 10 uA, 200 uA, 2 mA, resistive load (Tian injection) | at least 45 deg | 56.8 deg (ff_cold) | extracted core |
 | Undershoot, 10 uA to 1 mA in 5 us | at most 100 mV | 79.1 mV (ff_hot) | extracted core |
 | Wake-up at 1 mA, EN to VOUT within 2 % and PGOOD high | at most 30 us | 18.7 us (ss_cold) | extracted core, logic as RTL |
 | VIN current peak during wake-up | at most 10 mA | 1.197 mA (ff_cold) | extracted core, logic as RTL |
 | PSRR at 1 kHz, 1 mA | at least 40 dB | 57.1 dB (ss_hot) | extracted core |
 | PSRR at 10 kHz, 1 mA (stretch) | at least 40 dB | 48.6 dB (ss_cold) | extracted core |
 | Quiescent current at 10 uA and 1 mA, tt | at most 12 uA | 8.28 uA | extracted core |
-| Power-down VIN current at 125 C | at most 1 uA | 0.377 uA (ff_hot) | extracted core, logic as RTL |
+| Power-down VIN current at 125 C | at most 1 uA | 0.491 uA (ff_hot) | extracted core, logic as RTL |
 | VOUT at the comparator's first rise on the wake-up ramp (own row) | 1.104 to 1.128 V | 1.1081 to 1.1225 V (ss_cold, ff_hot) | extracted core, logic as RTL |
 | VOUT peak, VIN ramped with EN high, after a brown-out and a dip (own rows) | at most 1.32 V | 1.228 V (ff_hot), dip to 2.5 V | extracted core, logic as RTL |
 | PGOOD while VOUT is below 93 %, VIN ramp, brown-out and dip (own row) | at most 0.1 of VDDD | 9e-18 (ff_hot) | extracted core, logic as RTL |
-| VDDD lost and restored in regulation: PGOOD while VOUT is below 93 % (own row) | at most 0.1 of VDDD | 0.0004 (ss_cold) | extracted core, logic in cells |
+| VDDD lost and restored in regulation: PGOOD while VOUT is below 93 % (own row) | at most 0.1 of VDDD | 2e-05 (ff_hot) | extracted core, logic in cells |
 | Same: VIN_OK held after VDDD is back at 90 % (own row) | at least 0.2 us | 1.41 us (ff_hot) | extracted core, logic in cells |
 | Same: clock periods from VIN_OK to BIAS_EN and to the bias enable on VIN (own rows) | 2 to 3 | 2.18 to 2.44 (tt, ff_hot) | extracted core, logic in cells |
 | Wake-up, model against transistors | within 15 % | 7.4 % (ff_cold) | model and extracted core |
@@ -79,12 +79,12 @@ um2 and ldo_pgood 3195.7 um2. signoff/pending holds one open item, a `tool:` row
 extraction drops the capacitance of the high-pass resistor's bodies, and `make loop-rsil` stands
 in for it (`doc/compensation.md`).
 
-On a clean clone of commit 00e0508 with an empty HOME, `bash .ci/run` (setup, build, the three
-sign-off runs and `make test`) took 30.2 minutes on six cores and 74.7 minutes on two
-(`taskset`), the two runs side by side on the machine's eight cores. A clean clone of commit
-e1630cd, which runs the same benches, took 23.5 minutes on all eight, and one of commit 983b0ea,
-whose vddd bench is shorter, 30.3 minutes on six cores beside the two-core run. `doc/runtime.md` gives each
-bench's run time at tt and the views of the sequencer.
+On a clean clone of commit 7673792 with an empty HOME, `bash .ci/run` (setup, build, the three
+sign-off runs and `make test`) took 11.1 minutes on six cores and 26.8 minutes on two
+(`taskset`), the two runs side by side on the machine's eight cores, and both passed. The same
+pair of runs on commit 00e0508, earlier that day, took 30.2 and 74.7 minutes, so expect up to
+about three times these times. `doc/runtime.md` gives each bench's run
+time at tt and the views of the sequencer.
 
 ## Use
 

@@ -38,6 +38,11 @@ regulation is lost. A lockout keeps the macro in power-down until VIN is valid.
 | IBIAS | 500 nA, source shunt of 20 MOhm and 1 pF or more |
 | CLK | 1 MHz |
 
+The output has no current limit. When a load above 2 mA or a short of VOUT ends, VOUT rises to
+near VIN for several microseconds, with PGOOD still high, before it regulates again (2.92 V at tt
+after a 20 us short, from the whole-circuit run of finding G14 in the design review, schematic),
+so keep the load within its range.
+
 VREF and IBIAS must be present before VIN rises, or VIN must rise no faster than 25 mV/us until
 they are. With VREF absent and VIN rising in 20 us to 2.34 V, the lockout released early at tt,
 ss_hot and ff_hot, and with VIN held just under 2.35 V while VREF rises over a millisecond it can
@@ -90,8 +95,8 @@ and the macro restarts with the three-edge start and a soft start, as at wake-up
 
 ## Figures and their source
 
-Every figure below comes from the CI run on a clean clone of commit 00e0508, started on
-2026-12-26 at 12:18 UTC on six of the machine's eight cores, in which `signoff run` ended SIGNOFF
+Every figure below comes from the CI run on a clean clone of commit 7673792, started on
+2026-12-26 at 21:06 UTC on six of the machine's eight cores, in which `signoff run` ended SIGNOFF
 PASS on all three configurations, unless a section names another run. In the regulator's benches
 the error amplifier with its compensation network (ldo_ea) and the comparator (ldo_pgood) are
 their extracted layouts (Magic, capacitance only). The other blocks are schematics with junction
@@ -107,8 +112,11 @@ Corners are those of the locked limits: tt at 3.3 V and 27 C; ss_cold and ss_hot
 follow the MOS corner. VDDD is 1.2 V at tt, 1.08 V at ss and 1.32 V at ff. The power-down bench
 runs at 125 C at every MOS corner. Mismatch rows run 10 fixed-seed samples at tt. The benches
 drive VREF through 10 kOhm, IBIAS with 20 MOhm and 1 pF of shunt, CLK at 1 MHz and logic inputs
-through 1 kOhm, with 200 pF of cap_cmim at VOUT and VSENSE joined to VOUT through 1 Ohm. The
-crossing corners are in `crossings.md`.
+through 1 kOhm, with 200 pF of cap_cmim and a resistor of 1.2 V over the load current at VOUT,
+and VSENSE joined to VOUT through 1 Ohm. The step bench draws its 990 uA step as a current beside
+a resistor that draws 10 uA, and the quiescent-current bench draws its load as a current. Each
+macro or block in a bench has its own VREF and IBIAS sources. The crossing corners are in
+`crossings.md`.
 
 ## Regulation
 
@@ -116,7 +124,7 @@ crossing corners are in `crossings.md`.
 |---|---|---|---|---|---|---|---|
 | VOUT, 10 uA to 2 mA, both VIN ends, mismatch samples: least | at least 1.152 | 1.186 | 1.186 | 1.184 | 1.186 | 1.187 | V |
 | VOUT, same: greatest | at most 1.248 | 1.207 | 1.206 | 1.208 | 1.209 | 1.207 | V |
-| Phase margin, least of 10 uA, 200 uA and 2 mA | at least 45 | 60.5 | 62.7 | 61.2 | 65.2 | 56.8 | deg |
+| Phase margin, least of 10 uA, 200 uA and 2 mA, resistive load | at least 45 | 60.5 | 62.7 | 61.2 | 65.2 | 56.8 | deg |
 | Undershoot, 10 uA to 1 mA in 5 us | at most 100 | 53.1 | 56.7 | 70.5 | 79.1 | 48.6 | mV |
 | Overshoot, 1 mA to 10 uA in 5 us (own row) | at most 120 | 67.4 | 80.1 | 87.5 | 63.0 | 55.7 | mV |
 | PSRR at 1 kHz, 1 mA | at least 40 | 67.6 | 57.9 | 57.1 | 73.7 | 74.3 | dB |
@@ -124,7 +132,8 @@ crossing corners are in `crossings.md`.
 | VREF to VOUT gain at 10 kHz (own row) | at most 3 | 1.40 | 1.34 | 1.32 | 1.44 | 1.45 | dB |
 | Quiescent current at 10 uA and at 1 mA | at most 12 | 8.28 |  |  |  |  | uA |
 
-The specification states the quiescent current at tt only.
+With a load that draws a constant current, the margin at 2 mA is lower, and it falls below 45 deg
+at ss and 125 C. The specification states the quiescent current at tt only.
 
 ## Wake-up and power-down
 
@@ -136,8 +145,8 @@ The specification states the quiescent current at tt only.
 | VOUT peak during wake-up (own row) | at most 1.32 | 1.198 | 1.197 | 1.197 | 1.198 | 1.198 | V |
 | VOUT at the comparator's first rise on the wake-up ramp (own row) | 1.104 to 1.128 | 1.1150 | 1.1081 | 1.1120 | 1.1225 | 1.1186 | V |
 | Soft-start time constant after power-down, ldo_ref schematic with the extracted ldo_ea (own row) | 2 to 4.5 | 3.04 | 3.44 | 3.50 | 2.67 | 2.63 | us |
-| Power-down VIN current, 125 C | at most 1 | 0.294 | 0.229 | 0.229 | 0.377 | 0.377 | uA |
-| Power-down VIN current with VDDD at 0 V, 125 C (own row) | at most 1 | 0.279 | 0.223 | 0.223 | 0.356 | 0.356 | uA |
+| Power-down VIN current, 125 C | at most 1 | 0.406 | 0.338 | 0.338 | 0.491 | 0.491 | uA |
+| Power-down VIN current with VDDD at 0 V, 125 C (own row) | at most 1 | 0.390 | 0.332 | 0.332 | 0.470 | 0.470 | uA |
 | VOUT 15 to 20 us into power-down from 1.2 V, 125 C (own row) | at most 60 | 0.015 | 0.060 | 0.060 | 0.027 | 0.027 | mV |
 
 Most of the power-down current is the lockout, which must watch VIN in power-down too.
@@ -157,7 +166,7 @@ edges.
 | PGOOD before the dip and at the end (own rows) | at least 0.6 | 1.20 | 1.08 | 1.08 | 1.32 | 1.32 | V |
 | FAULT, highest over the run (own row) | at most 0.1 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | V |
 
-PGOOD first rises 25.5 to 37.5 us after VIN starts (model bench, transistor runs), so the
+PGOOD first rises 28.5 to 36.5 us after VIN starts (model bench, transistor runs), so the
 brown-out at 42 us starts from regulation. In the brown-out VIN falls at 0.9 to 1.8 V/us, and
 VIN_OK, with PGOOD, falls 0.12 to 0.26 us after VIN passes 2.39 V (read from the por waveforms of
 the CI run on commit a48e43f, extracted core; the lockout has gained only the VDDD wait since, which
@@ -179,7 +188,7 @@ leakage at ff_hot).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold | Unit |
 |---|---|---|---|---|---|---|---|
-| PGOOD while VOUT is below 93 % and VDDD is valid, share of VDDD (own row) | at most 0.1 | 3e-06 | 0.0004 |  | 2e-05 |  |  |
+| PGOOD while VOUT is below 93 % and VDDD is valid, share of VDDD (own row) | at most 0.1 | 3e-06 | 5e-06 |  | 2e-05 |  |  |
 | VIN_OK held low after VDDD is back at 90 % (own row) | at least 0.2 | 1.67 | 1.63 |  | 1.41 |  | us |
 | Clock periods from VIN_OK to BIAS_EN (own row) | 2 to 3 | 2.18 | 2.23 |  | 2.44 |  |  |
 | Clock periods from VIN_OK to the bias enable on VIN (own row) | 2 to 3 | 2.18 | 2.23 |  | 2.44 |  |  |
@@ -199,7 +208,7 @@ benches of those blocks' schematics.
 | CMP fall after 20 mV of overdrive | at most 1 | 0.68 | 0.55 | 0.68 | 0.82 | 0.64 | us |
 | CMP edges on a slow ramp through both thresholds | exactly 2 | 2 | 2 | 2 | 2 | 2 |  |
 | CMP with the bias off | at most 100 | 1.3e-05 | 1.6e-06 | 3.9e-05 | 0.00017 | 2.6e-05 | mV |
-| CMP with VIN_OK low, bias on, VOUT at 1.2 V | at most 100 | 0.0037 | 0.0034 | 0.011 | 0.0059 | 0.0015 | mV |
+| CMP with VIN_OK low, bias on, VOUT at 1.2 V | at most 100 | 0.0037 | 0.0034 | 0.011 | 0.0063 | 0.0015 | mV |
 | Bias: tail units within 2 % after enable | at most 1 | 0.66 | 0.85 | 0.73 | 0.47 | 0.56 | us |
 | Bias: least VDS margin of the cascoded outputs | at least 100 | 412 | 670 | 343 | 143 | 384 | mV |
 | Slowest level-shifter edge | at most 20 | 3.6 | 4.3 | 6.8 | 3.9 | 2.3 | ns |
@@ -306,7 +315,7 @@ Substrate ties ring every NMOS group and each PMOS well is tied to its source ra
 comparator's VDDD devices have a well of their own. Metal fill is blocked over the matched
 devices and the resistors with the kit's NoMetFiller layer, and Activ and GatPoly fill cannot
 fit inside the rings. The areas, wiring capacitances (the sum of the extracted wiring
-capacitors) and checks come from the CI run on commit 00e0508 named above.
+capacitors) and checks come from the CI run on commit 7673792 named above.
 
 ![ldo_ea](img/layout_ldo_ea.png)
 
@@ -316,9 +325,10 @@ capacitors) and checks come from the CI run on commit 00e0508 named above.
 
 ## Curves
 
-The curves are drawn by `tclsh scripts/plots.tcl -from build/signoff/notaf_ldo/spec` in that CI
-clone, from the tt runs of its signoff run, with the extracted core; the step bench's deck was
-run once more there to write its waveform.
+The curves are drawn by `tclsh scripts/plots.tcl -from build/signoff/notaf_ldo/spec` in the CI
+clone of commit 00e0508, from the tt runs of its signoff run, with the extracted core; the step
+bench's deck was run once more there to write its waveform. The tt figures of these benches are
+the same, to the digits printed here, in the run on commit 7673792.
 
 ![Wake-up](img/wake_tt.png)
 

@@ -67,6 +67,11 @@ from BIAS_EN on the restart is the wake bench's wake-up. That run took 203 s alo
 to one core, on the commit that carries this table. It is the longest bench, because the sequencer's cells
 cost about 25 ms of CPU a time step against 5 ms for the analog blocks alone.
 
+The pd, pgood, uvlo and model decks give each instance its own sources from commit 7673792 on.
+On that commit at tt, each pinned to a core of its own while the two-core CI run named below
+used two others, they took 64, 23, 19 and 90 s. CI as a whole ran about three times faster then
+than in the runs of the table, so these four times do not compare with the table's.
+
 The wake and por times before the change come from running ngspice by hand on the decks that
 `signoff sim` had written (`run.sp` in the run folder), side by side, after the two `signoff sim`
 runs had stopped at their limit. The model bench's transistor wake and power-on runs now take
@@ -105,6 +110,9 @@ Every other figure of the model bench (its block runs and the step) is unchanged
 coupling and leakage, while the logic view drives exactly 0 V, so pgood_early_frac and
 fault_max_v fall to nothing. These two rows judge the logic's decisions, which are the same in
 both views. pd's current with VDDD present moves by 0.08 nA.
+
+The pd figures of this table and the next come from the deck in which both macros shared one
+VREF and one IBIAS source. The datasheet gives those of the present deck.
 
 At the corners the changed benches were run once each, one at a time (`signoff sim
 signoff/notaf_ldo.toml BENCH --corner CORNER --samples 0`). Every row passed. Against the
@@ -147,3 +155,8 @@ of commit 983b0ea, with the vddd bench cut to 13 us, took 30.3 minutes on six co
 the two-core run. In the
 six-core run `signoff run signoff/notaf_ldo.toml` spent 1495 s in its benches and 18 s in the
 faults.
+
+Later that day a clean clone of commit 7673792 took 11.1 minutes on six cores (`taskset -c
+2-7`) beside a second clean clone on the other two (`taskset -c 0,1`), which took 26.8 minutes.
+Both passed with the same figures. In them `signoff run signoff/notaf_ldo.toml` spent 570 s in
+its benches and 7 s in the faults on six cores, and 1454 s and 13 s on two.
