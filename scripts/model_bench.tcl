@@ -100,7 +100,15 @@ proc main {} {
     write_file $dir/.spiceinit "[join $init \n]\n"
     set core [wiring $root/spice/ldo_core.sp]
     write_file $dir/ldo_core.sp $core
-    set top [string map [list {$ROOT} $root] [wiring $root/spice/ldo_top_logic.sp]]
+
+    # Name the compiled logic by a copy in the run folder
+    # ngspice folds the case of d_cosim's sim_args, so an absolute path with capitals does not open.
+    file copy -force $logic $dir/ldo_seq.vvp
+    set top [string map [list {$ROOT/build/seq/ldo_seq.vvp} ./ldo_seq.vvp] \
+        [wiring $root/spice/ldo_top_logic.sp]]
+    if {[string first {$ROOT} $top] >= 0 || [string first ./ldo_seq.vvp $top] < 0} {
+        error "ldo_top_logic.sp does not name \$ROOT/build/seq/ldo_seq.vvp as its logic"
+    }
     write_file $dir/ldo_top_logic.sp "$core\n$top"
     file copy -force $root/benches/nodeset.inc $dir/nodeset.inc
     foreach deck [glob $root/benches/model/*.sp] {
